@@ -1,0 +1,58 @@
+# KADRIX build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS := kadrix_bias kadrix_reg kadrix_ring kadrix_ls
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/kadrix.toml
+
+.PHONY: help all netlists test conversion signoff alpha-sweep clean
+
+help:
+	@echo "KADRIX targets"
+	@echo "  all          build everything that the benches need (netlists, co-simulation image)"
+	@echo "  netlists     xschem netlists of the leaf cells in build/xschem"
+	@echo "  cosim        Icarus image of kadrix_ctrl for ngspice d_cosim"
+	@echo "  test         Tcl measurement tests and the directed logic cases"
+	@echo "  conversion   one conversion at 0 and 70 C, typical corner, printing both codes"
+	@echo "  signoff      signoff run on $(CONFIG), whole"
+	@echo "  alpha-sweep  f_ref at every trim code and f_sen at 0 and 70 C, typical schematic, into doc/alpha_sweep.rst"
+	@echo "  ctrl-cases   directed kadrix_ctrl testbench in Icarus"
+	@echo "  ctrl-synth   map kadrix_ctrl onto sg13g2_stdcell with Yosys and count cells"
+	@echo "  cosim-smoke  short ngspice run of kadrix_ctrl through d_cosim"
+	@echo "  clean        remove build/"
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell as a subcircuit
+# xschem needs its own folder in HOME, which CI starts empty.
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --no_x -q -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+# Run the measurement tests, then the logic cases
+test:
+	tclsh tests/all.tcl
+	$(MAKE) -s ctrl-cases
+
+conversion: all
+	signoff sim $(CONFIG) conversion --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Sweep the trim codes on the typical schematic and keep the table
+alpha-sweep: all
+	signoff sim $(CONFIG) trim --corner tt
+	tclsh scripts/alpha_table.tcl build/signoff/kadrix.sim.trim/spec/trim/tt/alpha_search.txt > doc/alpha_sweep.rst
+
+-include mk/*.mk
+
+clean:
+	rm -rf build

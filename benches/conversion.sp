@@ -1,0 +1,102 @@
+* KADRIX conversion at 0 and 70 C
+
+.include $ROOT/spice/kadrix_core.spice
+.include $ROOT/spice/kadrix_analog.spice
+.include $ROOT/benches/lib/kadrix_ctrl_cosim.spice
+.model kadrix_ctrl_logic d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/cosim/kadrix_ctrl.vvp"]
+.csparam threshold={vdd/2}
+
+* Supplies and bench current
+* The bench current comes from a sink with 10 GOhm across it.
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
+Ibias ibias 0 5n
+Rbias ibias 0 10G
+
+* Drive the control inputs through 10 kOhm into kit buffers
+* en rises at 20 us and rst_n at 30 us. start is a single 0.8 us pulse at
+* 200 us, well before the warm-up ends, so the conversion runs from en
+* rising with the start request waiting for ready.
+Ven en_source 0 PWL(0 0 20u 0 20.1u {vdd})
+Ren en_source en_in 10k
+xbuf_en en en_in vddd 0 sg13g2_buf_1
+Vrst rst_source 0 PWL(0 0 30u 0 30.1u {vdd})
+Rrst rst_source rst_in 10k
+xbuf_rst rst_n rst_in vddd 0 sg13g2_buf_1
+Vstart start_source 0 PWL(0 0 200u 0 200.1u {vdd} 200.9u {vdd} 201u 0)
+Rstart start_source start_in 10k
+xbuf_start start start_in vddd 0 sg13g2_buf_1
+
+* Hold the typical flattest trim code
+.param trim_code=3
+Vtrim0 trim0_source 0 {vdd*(floor(trim_code/1)%2)}
+Rtrim0 trim0_source trim0 10k
+Vtrim1 trim1_source 0 {vdd*(floor(trim_code/2)%2)}
+Rtrim1 trim1_source trim1 10k
+Vtrim2 trim2_source 0 {vdd*(floor(trim_code/4)%2)}
+Rtrim2 trim2_source trim2 10k
+
+* Tie ncount to 64 and test low through 10 kOhm
+Rn6 ncount6 vddd 10k
+Rn0 ncount0 0 10k
+Rn1 ncount1 0 10k
+Rn2 ncount2 0 10k
+Rn3 ncount3 0 10k
+Rn4 ncount4 0 10k
+Rn5 ncount5 0 10k
+Rn7 ncount7 0 10k
+Rn8 ncount8 0 10k
+Rn9 ncount9 0 10k
+Rn10 ncount10 0 10k
+Rn11 ncount11 0 10k
+Rn12 ncount12 0 10k
+Rn13 ncount13 0 10k
+Rn14 ncount14 0 10k
+Rn15 ncount15 0 10k
+Rtest test 0 10k
+
+* Macro under test
+xanalog vdd vddd 0 en ibias trim0 trim1 trim2 clk_ref clk_sen kadrix_analog
+xctrl clk_ref clk_sen en rst_n start
++ ncount0 ncount1 ncount2 ncount3 ncount4 ncount5 ncount6 ncount7
++ ncount8 ncount9 ncount10 ncount11 ncount12 ncount13 ncount14 ncount15
++ test
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
++ done ref_test vddd 0
++ kadrix_ctrl_cosim vdd={vdd}
+
+.control
+set num_threads=1
+save done clk_ref clk_sen code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
+
+* Convert once at each end of the range
+foreach temperature 0 70
+  option temp=$temperature
+  reset
+  tran 0.2u 4m 0 0.5u
+  let last = length(time) - 1
+  let code = 0
+  let weight = 1
+  foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
+    let code = code + weight * (v($node)[last] gt threshold)
+    let weight = weight * 2
+  end
+  let done_flag = v(done)[last] gt threshold
+  meas tran done_at when v(done)=threshold rise=1
+  echo "done_$temperature = $&done_flag"
+  let done_us = done_at*1e6
+  echo "done_time_${temperature}c_us = $&done_us"
+  if done_flag > 0
+    let code_$temperature = code
+    echo "code_${temperature}c = $&code"
+  end
+end
+
+* Report the rise only when both conversions finished
+let code_rise = code_70 - code_0
+echo "code_rise = $&code_rise"
+.endc
+.end

@@ -1,0 +1,79 @@
+* KADRIX analog core power
+
+* Expand kadrix_analog at top level so each block's current can be read
+.include $ROOT/spice/kadrix_core_blocks.inc
+.include $ROOT/spice/kadrix_analog_blocks.inc
+.probe alli
+
+* Supplies, bench current and inputs
+* The bench current comes from a sink with 10 GOhm across it. The logic
+* inputs reach the macro through 10 kOhm with 100 ns edges, and trim
+* holds code 3, the middle of the range.
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
+Ibias ibias 0 5n
+Rbias ibias 0 10G
+Ven en_source 0 PWL(0 0 {en_at} 0 {en_at+0.1u} {vdd})
+.param en_at=10u
+Ren en_source en 10k
+Vtrim0 trim0_source 0 {vdd}
+Rtrim0 trim0_source trim0 10k
+Vtrim1 trim1_source 0 {vdd}
+Rtrim1 trim1_source trim1 10k
+Vtrim2 trim2_source 0 0
+Rtrim2 trim2_source trim2 10k
+Vss vss 0 0
+
+.control
+set num_threads=1
+
+* Average every supply current after settling
+tran 0.1u 1500u 0 0.5u
+meas tran total avg i(vdd) from=1000u to=1500u
+meas tran logic avg i(vddd) from=1000u to=1500u
+meas tran bias avg xbias:vdd#branch from=1000u to=1500u
+meas tran reg_ref avg xreg_ref:vdd#branch from=1000u to=1500u
+meas tran reg_sen avg xreg_sen:vdd#branch from=1000u to=1500u
+meas tran ring_ref avg xring_ref:va#branch from=1000u to=1500u
+meas tran ring_sen avg xring_sen:va#branch from=1000u to=1500u
+meas tran ls_ref avg xls_ref:vdd#branch from=1000u to=1500u
+meas tran ls_sen avg xls_sen:vdd#branch from=1000u to=1500u
+meas tran ls_ref_va avg xls_ref:va#branch from=1000u to=1500u
+meas tran ls_sen_va avg xls_sen:va#branch from=1000u to=1500u
+meas tran supply avg v(vdd) from=1000u to=1500u
+
+* Print each block's current
+let i_bias_na = bias*1e9
+echo "i_bias_na = $&i_bias_na"
+let i_reg_ref_na = reg_ref*1e9
+echo "i_reg_ref_na = $&i_reg_ref_na"
+let i_reg_sen_na = reg_sen*1e9
+echo "i_reg_sen_na = $&i_reg_sen_na"
+let i_ring_ref_na = ring_ref*1e9
+echo "i_ring_ref_na = $&i_ring_ref_na"
+let i_ring_sen_na = ring_sen*1e9
+echo "i_ring_sen_na = $&i_ring_sen_na"
+let i_ls_ref_na = ls_ref*1e9
+echo "i_ls_ref_na = $&i_ls_ref_na"
+let i_ls_sen_na = ls_sen*1e9
+echo "i_ls_sen_na = $&i_ls_sen_na"
+let i_ls_ref_from_va_na = ls_ref_va*1e9
+echo "i_ls_ref_from_va_na = $&i_ls_ref_from_va_na"
+let i_ls_sen_from_va_na = ls_sen_va*1e9
+echo "i_ls_sen_from_va_na = $&i_ls_sen_from_va_na"
+let i_clock_buffers_na = -logic*1e9
+echo "i_clock_buffers_na = $&i_clock_buffers_na"
+let i_core_na = -total*1e9
+echo "i_core_na = $&i_core_na"
+let core_power_nw = -total*1e9*supply
+echo "core_power_nw = $&core_power_nw"
+
+* Hold en low for the idle current
+alterparam en_at=1
+reset
+tran 0.1u 300u 0 0.5u
+meas tran idle avg i(vdd) from=200u to=300u
+let i_idle_na = -idle*1e9
+echo "i_idle_na = $&i_idle_na"
+.endc
+.end

@@ -1,0 +1,199 @@
+KADRIX regulator stability
+
+.option num_threads=1 method=gear reltol=1e-4
+
+.param b0=0 b1=0 b2=0
+.param rring=1 rload_ref=1e15 cload_ref=1e-18 rload_sen=1e15 cload_sen=1e-18
+
+* supply and enable
+vdd vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 10k
+
+* bench current, 5 nA sink with 1 GOhm source impedance
+xbias vdd 0 en ibias vb nbias kadrix_bias
+ibias ibias 0 5n
+rbias ibias 0 1g
+
+* trim and unity levels
+vtrim0 trim0_drive 0 {b0*vdd}
+rtrim0 trim0_drive trim0 10k
+vtrim1 trim1_drive 0 {b1*vdd}
+rtrim1 trim1_drive trim1 10k
+vtrim2 trim2_drive 0 {b2*vdd}
+rtrim2 trim2_drive trim2 10k
+vhigh high_drive 0 {vdd}
+rhigh high_drive high 10k
+rlow low 0 10k
+
+* regulators, excited at vb for the loop gain
+vac_ref vb vb_ref ac 1
+xref vdd 0 en vb_ref nbias trim0 trim1 trim2 low va_ref kadrix_reg
+vac_sen vb vb_sen ac 1
+xsen vdd 0 en vb_sen nbias trim0 trim1 trim2 high va_sen kadrix_reg
+
+* rings, connected for the transient only
+rring_ref va_ref va_ring_ref {rring}
+vring_ref va_ring_ref va_ring_ref_meter 0
+xring_ref va_ring_ref_meter 0 out_ref kadrix_ring
+cls_ref out_ref 0 2f
+rring_sen va_sen va_ring_sen {rring}
+vring_sen va_ring_sen va_ring_sen_meter 0
+xring_sen va_ring_sen_meter 0 out_sen kadrix_ring
+cls_sen out_sen 0 2f
+
+* averaged ring loads, connected for the loop gain only
+rload_ref va_ref 0 {rload_ref}
+cload_ref va_ref 0 {cload_ref}
+rload_sen va_sen 0 {rload_sen}
+cload_sen va_sen 0 {cload_sen}
+
+* start both rings away from their metastable point
+.ic v(out_ref)=0 v(out_sen)=0
+
+.control
+* values that must outlive a plot are kept as shell variables
+set failed = 0
+
+* run both rings, the reference at code 4
+alterparam b2 = 1
+reset
+
+* relax reltol for this run only, since the ring load needs a few percent accuracy
+option reltol=1e-3
+tran 20n 150u 0 200n
+option reltol=1e-4
+
+* average over four ring periods after the regulators settle
+let va_ring_ref = -1
+let va_ring_sen = -1
+meas tran va_ring_ref avg v(va_ref) from=30u to=150u
+meas tran va_ring_sen avg v(va_sen) from=30u to=150u
+let half_ref = va_ring_ref/2
+let half_sen = va_ring_sen/2
+let t1_ref = -1
+let t2_ref = -1
+let t1_sen = -1
+let t2_sen = -1
+meas tran t1_ref when v(out_ref)=$&half_ref rise=1 td=30u
+meas tran t2_ref when v(out_ref)=$&half_ref rise=5 td=30u
+meas tran t1_sen when v(out_sen)=$&half_sen rise=1 td=30u
+meas tran t2_sen when v(out_sen)=$&half_sen rise=5 td=30u
+set rload_ref = 1e15
+set cload_ref = 1e-18
+set rload_sen = 1e15
+set cload_sen = 1e-18
+if va_ring_ref <= 0 or va_ring_sen <= 0 or t1_ref < 0 or t2_ref < 0 or t1_sen < 0 or t2_sen < 0
+  echo "stability: a ring did not run four periods within 150 us"
+  set failed = 1
+else
+  let i_ref = -1
+  let i_sen = -1
+  meas tran i_ref avg i(vring_ref) from=$&t1_ref to=$&t2_ref
+  meas tran i_sen avg i(vring_sen) from=$&t1_sen to=$&t2_sen
+  let f_ref = 4/(t2_ref - t1_ref)
+  let f_sen = 4/(t2_sen - t1_sen)
+  if i_ref <= 0 or i_sen <= 0
+    echo "stability: no ring supply current"
+    set failed = 1
+  else
+    let r_ref = va_ring_ref/i_ref
+    let c_ref = i_ref/(va_ring_ref*f_ref)
+    let r_sen = va_ring_sen/i_sen
+    let c_sen = i_sen/(va_ring_sen*f_sen)
+    set rload_ref = $&r_ref
+    set cload_ref = $&c_ref
+    set rload_sen = $&r_sen
+    set cload_sen = $&c_sen
+    echo "ring ref: $&va_ring_ref V, $&i_ref A, $&f_ref Hz, load $&r_ref Ohm, $&c_ref F"
+    echo "ring sen: $&va_ring_sen V, $&i_sen A, $&f_sen Hz, load $&r_sen Ohm, $&c_sen F"
+  end
+end
+
+* swap the rings for their averaged loads
+alterparam rring = 1e12
+alterparam rload_ref = $rload_ref
+alterparam cload_ref = $cload_ref
+alterparam rload_sen = $rload_sen
+alterparam cload_sen = $cload_sen
+
+set pm_ref = 1e3
+set pm_sen = -1e3
+set tail_ref = 0
+set gate_ref = 0
+set tail_sen = 0
+set gate_sen = 0
+
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      alterparam b0 = $b0
+      alterparam b1 = $b1
+      alterparam b2 = $b2
+      reset
+
+      * operating point
+      op
+      let code = 4*$b2 + 2*$b1 + $b0
+      let tail = v(xref.tail)
+      let gate = v(xref.pass_gate)
+      set tail_ref = $&tail
+      set gate_ref = $&gate
+      let tail = v(xsen.tail)
+      let gate = v(xsen.pass_gate)
+      set tail_sen = $&tail
+      set gate_sen = $&gate
+      let ratio_ref = v(va_ref)/v(vb)
+      let ratio_sen = v(va_sen)/v(vb)
+      echo "code $&code: vb $&v(vb) V, va/vb ref $&ratio_ref, sen $&ratio_sen"
+
+      * loop gain from the closed loop, T = v(feedback)/(v(vb) - v(feedback))
+      ac dec 40 10 100meg
+      let loop_ref = v(xref.feedback)/(v(vb_ref) - v(xref.feedback))
+      let loop_sen = v(xsen.feedback)/(v(vb_sen) - v(xsen.feedback))
+      let gain_ref = db(loop_ref)
+      let gain_sen = db(loop_sen)
+      let phase_ref = 180/pi*cph(loop_ref)
+      let phase_sen = 180/pi*cph(loop_sen)
+      let ugf_ref = -1
+      let ugf_sen = -1
+      meas ac ugf_ref when gain_ref=0 fall=last
+      meas ac ugf_sen when gain_sen=0 fall=last
+      if ugf_ref < 0 or ugf_sen < 0
+        echo "stability: no unity-gain crossing"
+        set failed = 1
+      else
+        let lag_ref = -1e3
+        let lag_sen = -1e3
+        meas ac lag_ref find phase_ref at=$&ugf_ref
+        meas ac lag_sen find phase_sen at=$&ugf_sen
+        let margin_ref = 180 + lag_ref
+        let margin_sen = 180 + lag_sen
+        echo "  ref: unity gain at $&ugf_ref Hz, margin $&margin_ref deg; sen: $&ugf_sen Hz, $&margin_sen deg"
+        if margin_ref < $pm_ref
+          set pm_ref = $&margin_ref
+        end
+        set pm_sen = $&margin_sen
+      end
+    end
+  end
+end
+
+* report only when every measurement succeeded
+if $failed = 0
+  echo "pm_ref_deg = $pm_ref"
+  echo "pm_sen_deg = $pm_sen"
+  echo "ota_tail_ref_v = $tail_ref"
+  echo "pass_gate_ref_v = $gate_ref"
+  echo "ota_tail_sen_v = $tail_sen"
+  echo "pass_gate_sen_v = $gate_sen"
+  let headroom = 1000*$tail_ref
+  echo "tail_headroom_ref_mv = $&headroom"
+  let headroom = 1000*$tail_sen
+  echo "tail_headroom_sen_mv = $&headroom"
+else
+  echo "stability: a measurement failed, no figures printed"
+end
+.endc
+
+.end

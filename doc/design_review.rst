@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. Each finding was
+worked through as a concrete failing case, and the plan was changed where the case held. No limit
+was eased. The table gives, for each finding, the test or run that covers it now, or says plainly
+that it comes with a part that is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A feedback divider makes only alpha of 1 or more, so a sensor 0.07 below a reference near 1.0
+       cannot be built and the sensitivity row cannot be met.
+     - high
+     - Sensor at alpha 1.00 through the ``unity`` input, reference codes above it. The tap range was
+       set from the alpha sweep on the typical schematic.
+     - ``make alpha-sweep`` (``doc/alpha_sweep.rst``), trim and sensitivity benches
+   * - 2
+     - The model lacked the 1/Va term and the alpha ratio, 1.4 to 3.2 % off over 0 to 70 C.
+     - high
+     - The model follows f0*(va0/Va)*exp((Va - v0)/(n*vt))*(T/T0)^m with each regulator's measured
+       Va/Vb.
+     - Not built yet. The model bench comes with the model (``kadrix:spec:model_agreement`` is pending).
+   * - 3
+     - A warm-up of 32 reference cycles was shorter than the regulators' start-up at the slow corner.
+     - high
+     - WARMUP of 128 reference cycles with a ready flag. The settle bench prints both rings' times to
+       1 % and 0.1 % and the warm-up margin, and the conversion bench starts from en rising.
+     - settle bench (ss), conversion bench at every corner
+   * - 4
+     - The level-shifter budget counted only static current.
+     - medium
+     - Level shifters end in a regenerative stage and are each loaded by one sg13g2 buffer.
+       The power bench prints every block's current.
+     - power bench (tt)
+   * - 5
+     - A short window could be lost in the sensor domain, and a stale returned window could raise done.
+     - high
+     - Two-flop synchronisers both ways, a new window only after the return reads low, done only after it
+       falls, ncount 1 to 63 raised to 64, ncount 0 done at once.
+     - ``make ctrl-cases`` (row ``ctrl_cases``). The self-checking bench around the model is not built yet.
+   * - 6
+     - en low in the middle of a conversion froze the counter, which then resumed with a wrong code.
+     - medium
+     - en low clears both domains asynchronously, released through the reset synchronisers.
+     - ``make ctrl-cases``
+   * - 7
+     - The trim procedure needs f_ref at each code, and no port brought it out.
+     - high
+     - ``test`` input and ``ref_test`` output at f_ref/16.
+     - ``make ctrl-cases``. The trim procedure that reads it is not built yet.
+   * - 8
+     - The trim procedure assumed the cold insertion first and accepted a garbled code.
+     - medium
+     - Readings keyed by temperature and code, ties to the lower code, rejection of bad readings.
+     - The code choice used by the trim bench is tested in both orders and with bad input
+       (``tests/measure.test``). The production procedure is not built yet.
+   * - 9
+     - model_agreement on integer codes at Ncount 64 cannot reach 1 %.
+     - high
+     - The row judges the real ratio Ncount*f_sen/f_ref from whole-cycle periods.
+     - Not built yet (model bench).
+   * - 10
+     - A 0.5 mV regulation error between the regulators moves the ratio by more than the model's 1 %.
+     - medium
+     - The model uses each regulator's measured Va/Vb, and the budget is 0.2 mV differential.
+     - Not built yet (model bench). The stability bench prints each regulator's operating point.
+   * - 11
+     - The error bench's CPU time was underestimated.
+     - medium
+     - Codes stepped inside one transient per temperature. The trim, sensitivity and supply benches
+       already step the codes this way.
+     - CI wall time in the README

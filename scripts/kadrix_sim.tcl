@@ -1,0 +1,132 @@
+# KADRIX ngspice runner for command benches
+
+namespace eval kadrix {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Read a required environment variable
+proc kadrix::env_value {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set, run this through signoff"
+    }
+    return $::env($name)
+}
+
+# Prepare the run folder with the kit's ngspice start-up file
+proc kadrix::prepare_run_folder {folder} {
+    file mkdir $folder
+    set kit [file join [kadrix::env_value PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $kit]} {
+        error "no ngspice start-up file at $kit"
+    }
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle [string trimright [kadrix::read_text $kit]]
+    puts $handle "set num_threads=1"
+    close $handle
+}
+
+proc kadrix::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Lines that bring in models, leaf cells and the levels above them
+proc kadrix::deck_includes {} {
+    variable root
+    set lines [list \
+        ".include [kadrix::env_value SIGNOFF_HEADER]" \
+        ".include [kadrix::env_value SIGNOFF_NETLIST]" \
+        ".include [file join [kadrix::env_value PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
+        ".include [file join $root spice kadrix_core.spice]" \
+        ".include [file join $root spice kadrix_analog.spice]"]
+    return [join $lines "\n"]
+}
+
+# Supply, bias current and enable for kadrix_analog
+# The bench current comes from a sink with 10 GOhm across it, and logic
+# inputs reach the macro through 10 kOhm with 100 ns edges.
+proc kadrix::analog_fixture {vdd en_delay_us trim_source} {
+    set lines [list \
+        "Vdd vdd 0 $vdd" \
+        "Vddd vddd 0 $vdd" \
+        "Ibias ibias 0 5n" \
+        "Rbias ibias 0 10G" \
+        "Ven en_source 0 PWL(0 0 ${en_delay_us}u 0 [expr {$en_delay_us + 0.1}]u $vdd)" \
+        "Ren en_source en 10k"]
+    lappend lines {*}$trim_source
+    lappend lines "xanalog vdd vddd 0 en ibias trim0 trim1 trim2 clk_ref clk_sen kadrix_analog"
+    return [join $lines "\n"]
+}
+
+# Trim inputs held at one code
+proc kadrix::trim_fixed {vdd code} {
+    set lines {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        lappend lines "Vtrim$bit trim${bit}_source 0 $level" "Rtrim$bit trim${bit}_source trim$bit 10k"
+    }
+    return $lines
+}
+
+# Trim inputs stepped through codes, each held for hold_us after first_us
+proc kadrix::trim_stepped {vdd codes first_us hold_us} {
+    set lines {}
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set points [list 0 [expr {(([lindex $codes 0] >> $bit) & 1) ? $vdd : 0}]]
+        set time $first_us
+        foreach code [lrange $codes 1 end] {
+            set previous [lindex $points end]
+            set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+            lappend points ${time}u $previous [format %.3fu [expr {$time + 0.1}]] $level
+            set time [expr {$time + $hold_us}]
+        }
+        lappend lines "Vtrim$bit trim${bit}_source 0 PWL([join $points { }])" "Rtrim$bit trim${bit}_source trim$bit 10k"
+    }
+    return $lines
+}
+
+# Write a deck, run ngspice on one thread, and return the waveform dictionary
+proc kadrix::run_transient {folder name temperature fixture stop_us signals} {
+    kadrix::prepare_run_folder $folder
+    set deck [file join $folder $name.sp]
+    set data [file join $folder $name.txt]
+    set log [file join $folder $name.log]
+    file delete -force $data
+    set handle [open $deck w]
+    puts $handle "* KADRIX $name at $temperature C"
+    puts $handle [kadrix::deck_includes]
+    puts $handle ".option temp=$temperature"
+    puts $handle $fixture
+    puts $handle ".control"
+    puts $handle "set wr_singlescale"
+    puts $handle "set wr_vecnames"
+    puts $handle "option numdgt=9"
+    puts $handle "save [join $signals { }]"
+    puts $handle "tran 0.1u ${stop_us}u 0 0.5u"
+    puts $handle "wrdata $data [join $signals { }]"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+    puts "running $name at $temperature C, ${stop_us} us"
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set text [kadrix::read_text $log]
+    if {$status != 0} {
+        error "ngspice exited with an error on $name, see $log"
+    }
+    if {[regexp -line -nocase {^error.*$} $text line]} {
+        error "ngspice reported '$line' on $name, see $log"
+    }
+    if {[regexp -nocase {timestep too small|simulation interrupted|aborted} $text]} {
+        error "ngspice stopped early on $name, see $log"
+    }
+    return [kadrix::read_wrdata $data]
+}
+
+# Frequency of a clock inside a window, from its rising edges at half supply
+proc kadrix::clock_frequency {wave signal vdd from_us to_us} {
+    set edges [kadrix::rising_edges [dict get $wave time] [dict get $wave $signal] [expr {$vdd / 2.0}]]
+    set edges [kadrix::edges_between $edges [expr {$from_us * 1e-6}] [expr {$to_us * 1e-6}]]
+    return [kadrix::frequency $edges]
+}

@@ -1,0 +1,129 @@
+# Waveform measurement tests
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts kadrix_measure.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# Sample a square wave with finite edges
+proc square_wave {period high_share rise stop step {delay 0}} {
+    set times {}
+    set values {}
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $step}]} {
+        set phase [expr {fmod($time - $delay + 10 * $period, $period)}]
+        if {$phase < $rise} {
+            set value [expr {$phase / $rise}]
+        } elseif {$phase < $high_share * $period} {
+            set value 1.0
+        } elseif {$phase < $high_share * $period + $rise} {
+            set value [expr {1.0 - ($phase - $high_share * $period) / $rise}]
+        } else {
+            set value 0.0
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test edges-rising-only {rising edges of a 25 % duty wave fall on whole periods} -body {
+    lassign [square_wave 10e-6 0.25 0.1e-6 100e-6 0.01e-6 2e-6] times values
+    set edges [kadrix::rising_edges $times $values 0.5]
+    format %.4f [expr {[lindex $edges 0] * 1e6}]
+} -result 2.0500
+
+test frequency-known {a 100 kHz wave reads 100 kHz, not 50 or 200} -body {
+    lassign [square_wave 10e-6 0.5 0.1e-6 200e-6 0.02e-6] times values
+    set edges [kadrix::rising_edges $times $values 0.5]
+    format %.2f [expr {[kadrix::frequency $edges] / 1e3}]
+} -result 100.00
+
+test frequency-too-few {fewer periods than asked fails} -body {
+    kadrix::frequency {1e-6 2e-6 3e-6} 4
+} -returnCodes error -match glob -result {only 2 whole periods*}
+
+test edges-backwards {time running backwards fails} -body {
+    kadrix::rising_edges {0 2 1 3} {0 1 0 1} 0.5
+} -returnCodes error -match glob -result {time runs backwards*}
+
+test settle-known {a frequency step settles where its last wrong period ends} -body {
+    # Periods of 20 us until 300 us, then 10 us
+    set edges {}
+    for {set time 0.0} {$time < 300e-6} {set time [expr {$time + 20e-6}]} { lappend edges $time }
+    for {} {$time < 800e-6} {set time [expr {$time + 10e-6}]} { lappend edges $time }
+    format %.1f [expr {[kadrix::settle_time $edges 0.0 0.01] * 1e6}]
+} -result 300.0
+
+test settle-start {settle time counts from the start time} -body {
+    set edges {}
+    for {set time 0.0} {$time < 300e-6} {set time [expr {$time + 20e-6}]} { lappend edges $time }
+    for {} {$time < 800e-6} {set time [expr {$time + 10e-6}]} { lappend edges $time }
+    format %.1f [expr {[kadrix::settle_time $edges 100e-6 0.01] * 1e6}]
+} -result 200.0
+
+test settle-still-moving {a drift inside the final periods fails} -body {
+    set edges {}
+    set time 0.0
+    for {set i 0} {$i < 40} {incr i} {
+        lappend edges $time
+        set time [expr {$time + 10e-6 * (1.0 + 0.01 * $i)}]
+    }
+    kadrix::settle_time $edges 0.0 0.001
+} -returnCodes error -match glob -result {frequency still moving*}
+
+test pick-code-cold-first {the flattest code wins} -body {
+    kadrix::pick_code {0 90 1 95 2 100 3 105} {0 99 1 98 2 101 3 90} {0 1 2 3}
+} -result 2
+
+test pick-code-hot-first {the same readings given hot first pick the same code} -body {
+    set hot {3 90 2 101 1 98 0 99}
+    set cold {3 105 2 100 1 95 0 90}
+    kadrix::pick_code $cold $hot {0 1 2 3}
+} -result 2
+
+test pick-code-tie {a tie goes to the lower code} -body {
+    kadrix::pick_code {0 100 1 100 2 100} {0 110 1 102 2 98} {0 1 2}
+} -result 1
+
+test pick-code-missing {a missing reading fails} -body {
+    kadrix::pick_code {0 100 1 100} {0 101} {0 1}
+} -returnCodes error -match glob -result {hot insertion has 1 readings*}
+
+test pick-code-garbled {a reading that is not a positive number fails} -body {
+    kadrix::pick_code {0 100 1 -5} {0 101 1 100} {0 1}
+} -returnCodes error -match glob -result {*not a positive number}
+
+test drift-worst-either-sign {the worst deviation wins whichever side it lies} -body {
+    list [format %.3f [kadrix::drift_pct {0 96 35 100 70 103} 35]] [format %.3f [kadrix::drift_pct {0 103 35 100 70 96} 35]]
+} -result {4.000 4.000}
+
+test drift-garbled {a garbled reading fails} -body {
+    kadrix::drift_pct {0 abc 35 100 70 101} 35
+} -returnCodes error -match glob -result {*not a positive number}
+
+test tempco-sign {a rising ratio gives a positive tempco, a falling one negative} -body {
+    list [format %.3f [kadrix::tempco_pct 1.0 1.05 30 40]] [format %.3f [kadrix::tempco_pct 1.05 1.0 30 40]]
+} -result {0.488 -0.488}
+
+test tempco-order {temperatures out of order fail} -body {
+    kadrix::tempco_pct 1.0 1.05 40 30
+} -returnCodes error -match glob -result {*not in rising order}
+
+test wrdata-read {a wrdata file reads into named columns} -body {
+    set wave [kadrix::read_wrdata [file join $cases wrdata_good.txt]]
+    list [dict keys $wave] [lindex [dict get $wave v(clk_ref)] 2]
+} -result {{time v(clk_ref) v(clk_sen)} 1.2}
+
+test wrdata-garbled {a garbled line fails} -body {
+    kadrix::read_wrdata [file join $cases wrdata_garbled.txt]
+} -returnCodes error -match glob -result {line 4 of *not a number}
+
+test wrdata-short {a truncated line fails} -body {
+    kadrix::read_wrdata [file join $cases wrdata_short.txt]
+} -returnCodes error -match glob -result {line 3 of * has 2 fields, not 3}
+
+test wrdata-missing {a missing file fails} -body {
+    kadrix::read_wrdata [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {no waveform file*}
+
+cleanupTests
