@@ -7,12 +7,18 @@
 + sim_args=["$ROOT/build/cosim/kadrix_ctrl.vvp"]
 .csparam threshold={vdd/2}
 
+* Keep the XSPICE bridges from forcing trtol to 1 on the whole circuit
+.option xtrtol=7
+
 * Supplies and bench current
-* The bench current comes from a sink with 10 GOhm across it.
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vdd}
+* Both supplies ramp up in 2 us and the run starts from zero with uic,
+* because an operating point leaves the rings and level shifters metastable.
+* The bench current comes from a sink with 10 GOhm and 100 fF across it.
+Vdd vdd 0 PWL(0 0 2u {vdd})
+Vddd vddd 0 PWL(0 0 2u {vdd})
 Ibias ibias 0 5n
 Rbias ibias 0 10G
+Cbias ibias 0 100f
 
 * Drive the control inputs through 10 kOhm into kit buffers
 * en rises at 20 us and rst_n at 30 us. start is a single 0.8 us pulse at
@@ -72,31 +78,58 @@ set num_threads=1
 save done clk_ref clk_sen code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 
-* Convert once at each end of the range
-foreach temperature 0 70
-  option temp=$temperature
-  reset
-  tran 0.2u 4m 0 0.5u
-  let last = length(time) - 1
-  let code = 0
-  let weight = 1
-  foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-    let code = code + weight * (v($node)[last] gt threshold)
-    let weight = weight * 2
-  end
-  let done_flag = v(done)[last] gt threshold
-  meas tran done_at when v(done)=threshold rise=1
-  echo "done_$temperature = $&done_flag"
+* Convert at 0 C
+* The transient stops as soon as done rises, since code is stable by then.
+reset
+option temp=0
+stop when v(done) > 0.5
+tran 0.2u 6m 0 0.5u uic
+let last = length(time) - 1
+let code = 0
+let weight = 1
+foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
+  let code = code + weight * (v($node)[last] gt threshold)
+  let weight = weight * 2
+end
+let done_at = -1
+meas tran done_at when v(done)=0.5 rise=1
+let finished = (v(done)[last] gt 0.5) and (done_at gt 0)
+if finished
   let done_us = done_at*1e6
-  echo "done_time_${temperature}c_us = $&done_us"
-  if done_flag > 0
-    let code_$temperature = code
-    echo "code_${temperature}c = $&code"
-  end
+  echo "done_0c_us = $&done_us"
+  echo "code_0c = $&code"
+  set code_cold = $&code
+else
+  echo "conversion: no done at 0 C"
 end
 
-* Report the rise only when both conversions finished
-let code_rise = code_70 - code_0
+* Convert at 70 C
+reset
+option temp=70
+stop when v(done) > 0.5
+tran 0.2u 6m 0 0.5u uic
+let last = length(time) - 1
+let code = 0
+let weight = 1
+foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
+  let code = code + weight * (v($node)[last] gt threshold)
+  let weight = weight * 2
+end
+let done_at = -1
+meas tran done_at when v(done)=0.5 rise=1
+let finished = (v(done)[last] gt 0.5) and (done_at gt 0)
+if finished
+  let done_us = done_at*1e6
+  echo "done_70c_us = $&done_us"
+  echo "code_70c = $&code"
+  set code_hot = $&code
+else
+  echo "conversion: no done at 70 C"
+end
+
+* Report the rise
+* A conversion without done leaves its code unset, and this line then fails.
+let code_rise = $code_hot - $code_cold
 echo "code_rise = $&code_rise"
 .endc
 .end

@@ -3,16 +3,19 @@
 * Expand kadrix_analog at top level so each block's current can be read
 .include $ROOT/spice/kadrix_core_blocks.inc
 .include $ROOT/spice/kadrix_analog_blocks.inc
-.probe alli
+.probe i(xbias,1) i(xreg_ref,1) i(xreg_sen,1) i(xring_ref,1) i(xring_sen,1) i(xls_ref,1) i(xls_sen,1) i(xls_ref,3) i(xls_sen,3)
 
 * Supplies, bench current and inputs
-* The bench current comes from a sink with 10 GOhm across it. The logic
+* Both supplies ramp up in 2 us and each run starts from zero with uic,
+* because an operating point leaves the rings and level shifters metastable.
+* The bench current comes from a sink with 10 GOhm and 100 fF across it. The logic
 * inputs reach the macro through 10 kOhm with 100 ns edges, and trim
 * holds code 3, the middle of the range.
-Vdd vdd 0 {vdd}
-Vddd vddd 0 {vdd}
+Vdd vdd 0 PWL(0 0 2u {vdd})
+Vddd vddd 0 PWL(0 0 2u {vdd})
 Ibias ibias 0 5n
 Rbias ibias 0 10G
+Cbias ibias 0 100f
 Ven en_source 0 PWL(0 0 {en_at} 0 {en_at+0.1u} {vdd})
 .param en_at=10u
 Ren en_source en 10k
@@ -28,19 +31,19 @@ Vss vss 0 0
 set num_threads=1
 
 * Average every supply current after settling
-tran 0.1u 1500u 0 0.5u
-meas tran total avg i(vdd) from=1000u to=1500u
-meas tran logic avg i(vddd) from=1000u to=1500u
-meas tran bias avg xbias:vdd#branch from=1000u to=1500u
-meas tran reg_ref avg xreg_ref:vdd#branch from=1000u to=1500u
-meas tran reg_sen avg xreg_sen:vdd#branch from=1000u to=1500u
-meas tran ring_ref avg xring_ref:va#branch from=1000u to=1500u
-meas tran ring_sen avg xring_sen:va#branch from=1000u to=1500u
-meas tran ls_ref avg xls_ref:vdd#branch from=1000u to=1500u
-meas tran ls_sen avg xls_sen:vdd#branch from=1000u to=1500u
-meas tran ls_ref_va avg xls_ref:va#branch from=1000u to=1500u
-meas tran ls_sen_va avg xls_sen:va#branch from=1000u to=1500u
-meas tran supply avg v(vdd) from=1000u to=1500u
+tran 0.1u 1000u 0 0.5u uic
+meas tran total avg i(vdd) from=600u to=1000u
+meas tran logic avg i(vddd) from=600u to=1000u
+meas tran bias avg xbias:vdd#branch from=600u to=1000u
+meas tran reg_ref avg xreg_ref:vdd#branch from=600u to=1000u
+meas tran reg_sen avg xreg_sen:vdd#branch from=600u to=1000u
+meas tran ring_ref avg xring_ref:va#branch from=600u to=1000u
+meas tran ring_sen avg xring_sen:va#branch from=600u to=1000u
+meas tran ls_ref avg xls_ref:vdd#branch from=600u to=1000u
+meas tran ls_sen avg xls_sen:vdd#branch from=600u to=1000u
+meas tran ls_ref_va avg xls_ref:va#branch from=600u to=1000u
+meas tran ls_sen_va avg xls_sen:va#branch from=600u to=1000u
+meas tran supply avg v(vdd) from=600u to=1000u
 
 * Print each block's current
 let i_bias_na = bias*1e9
@@ -71,8 +74,8 @@ echo "core_power_nw = $&core_power_nw"
 * Hold en low for the idle current
 alterparam en_at=1
 reset
-tran 0.1u 300u 0 0.5u
-meas tran idle avg i(vdd) from=200u to=300u
+tran 0.1u 200u 0 0.5u uic
+meas tran idle avg i(vdd) from=100u to=200u
 let i_idle_na = -idle*1e9
 echo "i_idle_na = $&i_idle_na"
 .endc

@@ -12,14 +12,10 @@ set code [dict get [kadrix::alpha_search $folder $vdd] code]
 puts "trim_code = $code"
 
 # Measure the ratio either side of 35 C
-set ratios {}
+set fixed [kadrix::fixed_points $folder $code [list [list ratio_30c 30 $vdd] [list ratio_40c 40 $vdd]]]
 foreach temperature {30 40} {
-    set wave [kadrix::run_transient $folder ratio_${temperature}c $temperature \
-        [kadrix::analog_fixture $vdd 10 [kadrix::trim_fixed $vdd $code]] \
-        $kadrix::fixed_stop_us {v(clk_ref) v(clk_sen)}]
-    set reference [kadrix::clock_frequency $wave v(clk_ref) $vdd $kadrix::fixed_from_us $kadrix::fixed_stop_us]
-    set sensor [kadrix::clock_frequency $wave v(clk_sen) $vdd $kadrix::fixed_from_us $kadrix::fixed_stop_us]
-    dict set ratios $temperature [expr {$sensor / $reference}]
-    puts [format "ratio_%dc = %.6f" $temperature [dict get $ratios $temperature]]
+    set ratio [expr {[dict get $fixed ratio_${temperature}c sen] / [dict get $fixed ratio_${temperature}c ref]}]
+    dict set ratios $temperature $ratio
+    puts [format "ratio_%dc = %.6f" $temperature $ratio]
 }
 puts [format "ratio_tc_pct = %.4f" [kadrix::tempco_pct [dict get $ratios 30] [dict get $ratios 40] 30 40]]

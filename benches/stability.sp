@@ -32,15 +32,17 @@ xref vdd 0 en vb_ref nbias trim0 trim1 trim2 low va_ref kadrix_reg
 vac_sen vb vb_sen ac 1
 xsen vdd 0 en vb_sen nbias trim0 trim1 trim2 high va_sen kadrix_reg
 
-* rings, connected for the transient only
+* rings with their level shifters and clock loads, connected for the transient only
 rring_ref va_ref va_ring_ref {rring}
 vring_ref va_ring_ref va_ring_ref_meter 0
 xring_ref va_ring_ref_meter 0 out_ref kadrix_ring
-cls_ref out_ref 0 2f
+xls_ref vdd 0 va_ring_ref_meter out_ref ls_ref kadrix_ls
+xbuf_ref clk_ref ls_ref vdd 0 sg13g2_buf_1
 rring_sen va_sen va_ring_sen {rring}
 vring_sen va_ring_sen va_ring_sen_meter 0
 xring_sen va_ring_sen_meter 0 out_sen kadrix_ring
-cls_sen out_sen 0 2f
+xls_sen vdd 0 va_ring_sen_meter out_sen ls_sen kadrix_ls
+xbuf_sen clk_sen ls_sen vdd 0 sg13g2_buf_1
 
 * averaged ring loads, connected for the loop gain only
 rload_ref va_ref 0 {rload_ref}

@@ -5,13 +5,16 @@ namespace eval kadrix {
     variable alpha_of_code {1.07 1.09 1.11 1.13 1.15 1.17 1.19 1.21}
 
     # Search timing: the first code also covers start-up from en
-    variable search_first_us 800
-    variable search_hold_us 300
-    variable search_window_us 200
+    variable search_first_us 400
+    variable search_hold_us 150
+    variable search_window_us 100
 
     # Fixed-code runs
-    variable fixed_from_us 500
-    variable fixed_stop_us 800
+    variable fixed_from_us 300
+    variable fixed_stop_us 600
+
+    # Typical flattest code, held where a bench does not search
+    variable typical_code 3
 }
 
 # Step all eight codes inside one transient per insertion and keep the flattest
@@ -22,10 +25,19 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
     set codes {0 1 2 3 4 5 6 7}
     set stop [expr {$search_first_us + 7 * $search_hold_us}]
     set result [dict create temperatures $temperatures]
+
+    # Run both insertions side by side
+    set jobs {}
     foreach temperature $temperatures {
-        set wave [kadrix::run_transient $folder search_${temperature}c $temperature \
+        lappend jobs [list search_${temperature}c $temperature \
             [kadrix::analog_fixture $vdd 10 [kadrix::trim_stepped $vdd $codes $search_first_us $search_hold_us]] \
             $stop {v(clk_ref) v(clk_sen)}]
+    }
+    set waves [kadrix::run_transients $folder $jobs]
+
+    # Read each code at the end of its hold
+    foreach temperature $temperatures {
+        set wave [dict get $waves search_${temperature}c]
         set readings {}
         foreach code $codes {
             set end [expr {$search_first_us + $code * $search_hold_us}]
@@ -33,7 +45,7 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
             dict set readings $code $frequency
         }
         dict set result ref $temperature $readings
-        dict set result sen $temperature [kadrix::clock_frequency $wave v(clk_sen) $vdd [expr {$stop - 2 * $search_window_us}] $stop]
+        dict set result sen $temperature [kadrix::clock_frequency $wave v(clk_sen) $vdd [expr {$search_first_us - $search_window_us}] $stop]
     }
     set cold [dict get $result ref [lindex $temperatures 0]]
     set hot [dict get $result ref [lindex $temperatures end]]
@@ -57,4 +69,28 @@ proc kadrix::write_search_table {search path} {
         [expr {[dict get $search sen $hot] / 1e3}] [expr {([dict get $search sen $hot] / [dict get $search sen $cold] - 1.0) * 100.0}]]
     puts $handle "kept code [dict get $search code]"
     close $handle
+}
+
+# Hold one code at several temperatures and supplies, side by side
+# Each point is {name temperature supply}. The result maps each name to the
+# reference and sensor frequencies.
+proc kadrix::fixed_points {folder code points} {
+    variable fixed_from_us
+    variable fixed_stop_us
+    set jobs {}
+    foreach point $points {
+        lassign $point name temperature supply
+        lappend jobs [list $name $temperature \
+            [kadrix::analog_fixture $supply 10 [kadrix::trim_fixed $supply $code]] \
+            $fixed_stop_us {v(clk_ref) v(clk_sen)}]
+    }
+    set waves [kadrix::run_transients $folder $jobs]
+    set result [dict create]
+    foreach point $points {
+        lassign $point name temperature supply
+        set wave [dict get $waves $name]
+        dict set result $name ref [kadrix::clock_frequency $wave v(clk_ref) $supply $fixed_from_us $fixed_stop_us]
+        dict set result $name sen [kadrix::clock_frequency $wave v(clk_sen) $supply $fixed_from_us $fixed_stop_us]
+    }
+    return $result
 }

@@ -45,14 +45,17 @@ proc kadrix::deck_includes {} {
 }
 
 # Supply, bias current and enable for kadrix_analog
-# The bench current comes from a sink with 10 GOhm across it, and logic
-# inputs reach the macro through 10 kOhm with 100 ns edges.
+# Supplies ramp up in 2 us from a start at zero (uic), because an operating
+# point leaves the rings and level shifters metastable. The bench current
+# comes from a sink with 10 GOhm and 100 fF across it, and logic inputs reach
+# the macro through 10 kOhm with 100 ns edges.
 proc kadrix::analog_fixture {vdd en_delay_us trim_source} {
     set lines [list \
-        "Vdd vdd 0 $vdd" \
-        "Vddd vddd 0 $vdd" \
+        "Vdd vdd 0 PWL(0 0 2u $vdd)" \
+        "Vddd vddd 0 PWL(0 0 2u $vdd)" \
         "Ibias ibias 0 5n" \
         "Rbias ibias 0 10G" \
+        "Cbias ibias 0 100f" \
         "Ven en_source 0 PWL(0 0 ${en_delay_us}u 0 [expr {$en_delay_us + 0.1}]u $vdd)" \
         "Ren en_source en 10k"]
     lappend lines {*}$trim_source
@@ -87,34 +90,36 @@ proc kadrix::trim_stepped {vdd codes first_us hold_us} {
     return $lines
 }
 
-# Write a deck, run ngspice on one thread, and return the waveform dictionary
-proc kadrix::run_transient {folder name temperature fixture stop_us signals} {
-    kadrix::prepare_run_folder $folder
+# Write one transient deck and return the paths of its deck, data and log
+proc kadrix::write_transient {folder name temperature fixture stop_us signals} {
     set deck [file join $folder $name.sp]
     set data [file join $folder $name.txt]
     set log [file join $folder $name.log]
-    file delete -force $data
+    file delete -force $data $log
     set handle [open $deck w]
     puts $handle "* KADRIX $name at $temperature C"
     puts $handle [kadrix::deck_includes]
-    puts $handle ".option temp=$temperature"
+    puts $handle ".temp $temperature"
     puts $handle $fixture
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
     puts $handle "option numdgt=9"
     puts $handle "save [join $signals { }]"
-    puts $handle "tran 0.1u ${stop_us}u 0 0.5u"
+    puts $handle "tran 0.1u ${stop_us}u 0 0.5u uic"
     puts $handle "wrdata $data [join $signals { }]"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
-    puts "running $name at $temperature C, ${stop_us} us"
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set text [kadrix::read_text $log]
+    return [list $deck $data $log]
+}
+
+# Check an ngspice log and read its waveform
+proc kadrix::collect {name deck data log status} {
     if {$status != 0} {
         error "ngspice exited with an error on $name, see $log"
     }
+    set text [kadrix::read_text $log]
     if {[regexp -line -nocase {^error.*$} $text line]} {
         error "ngspice reported '$line' on $name, see $log"
     }
@@ -122,6 +127,43 @@ proc kadrix::run_transient {folder name temperature fixture stop_us signals} {
         error "ngspice stopped early on $name, see $log"
     }
     return [kadrix::read_wrdata $data]
+}
+
+# Run several transients side by side, one ngspice thread each
+# Each job is {name temperature fixture stop_us signals}. The result maps
+# each name to its waveform dictionary.
+proc kadrix::run_transients {folder jobs} {
+    kadrix::prepare_run_folder $folder
+    set running {}
+    foreach job $jobs {
+        lassign $job name temperature fixture stop_us signals
+        lassign [kadrix::write_transient $folder $name $temperature $fixture $stop_us $signals] deck data log
+        puts "running $name at $temperature C, ${stop_us} us"
+        set channel [open "|ngspice -b [list $deck] > [list $log] 2>@1" r]
+        lappend running [list $name $deck $data $log $channel]
+    }
+    set waves [dict create]
+    set failures {}
+    foreach entry $running {
+        lassign $entry name deck data log channel
+        read $channel
+        set status [catch {close $channel}]
+        if {[catch {kadrix::collect $name $deck $data $log $status} wave]} {
+            lappend failures $wave
+        } else {
+            dict set waves $name $wave
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "\n"]
+    }
+    return $waves
+}
+
+# Run one transient and return its waveform dictionary
+proc kadrix::run_transient {folder name temperature fixture stop_us signals} {
+    set waves [kadrix::run_transients $folder [list [list $name $temperature $fixture $stop_us $signals]]]
+    return [dict get $waves $name]
 }
 
 # Frequency of a clock inside a window, from its rising edges at half supply

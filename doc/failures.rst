@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each entry is a failure met while the first-cut circuit was built, with its cause and the fix
+that was kept. Figures name the run that showed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The sensor ring at alpha 1.00 had only 0.3 to 0.45 %/K, and the reference was flat near
+       alpha 1.05 to 1.1 instead of 1.14 (ideal-supply runs of a 5-stage ring with single devices,
+       tt, ss and ff, 0 and 70 C).
+     - With single long devices the ring PMOS has the same threshold as the Vb diode, so at
+       alpha 1.00 it simply mirrors the flat bench current and the frequency varies only as 1/Vb.
+     - Each inverter's pull-up and pull-down is a stack of three short devices (PMOS L 0.8 um,
+       NMOS L 0.2 um). The kit's reverse short-channel effect gives them a higher threshold than the
+       Vb diode (L 5 um), so the ring current at alpha 1.00 rises with temperature. The sensor now
+       has 0.55, 0.62 and 0.44 %/K at tt, ss and ff, and the reference is flat near alpha 1.12 at
+       every corner (block runs with an ideal alpha*Vb supply).
+   * - Tying the ring PMOS n-wells to vdd instead of va made the sensor tempco negative
+       (-0.05 %/K at alpha 1.00, tt).
+     - The body effect raises the ring PMOS threshold, but its own temperature coefficient cancels
+       more than the gain.
+     - Rejected. Ring PMOS bulks stay at va.
+   * - A ring with minimum-width PMOS did not oscillate at ff, 70 C, with Va of 0.22 V.
+     - The PMOS was too weak against the NMOS at the lowest supply, so the stage gain fell below one.
+     - Balanced pull-up and pull-down stacks. The ring now runs at 0.219 V (ff, 70 C, alpha 1.00).
+   * - The bias cell's disable pull-downs on vb and nbias (W 0.3 um, L 0.5 um) pulled vb down 16 mV at
+       ff, 70 C, which cut the ff sensitivity to 0.06 %/K.
+     - Off-state leakage of a long-channel NMOS in this kit is high when hot.
+     - Minimum-size pull-downs (W 0.15 um, L 0.13 um), whose threshold is the highest.
+   * - The regulator's static error drifted 0.41 mV from 0 to 70 C with a 5 um / 1 um pass device.
+     - The pass gate rose close to the mirror node at ff, 70 C, and took the mirror out of saturation.
+     - Pass device 2.5 um / 2 um, which keeps the drift to 0.17 mV at ff.
+   * - The level shifter draws 740 fC per cycle at Va 0.25 V and 333 fC at ff, 70 C, alpha 1.00,
+       against a budget of 100 fC (``benches/ring_ls.sp`` and block runs).
+     - Its latch fights the current limiter for as long as the slow ring edge takes to cross.
+     - Not fixed yet. A contention-free input stage is the expected fix. The power row at tt is met
+       with the present shifter.
+   * - Whole-circuit transients stopped with "timestep too small" between 2 us and 700 us, on
+       different nodes from run to run.
+     - Not fully found. It needs the level shifters together with the regulators, and disappears
+       with tight charge and current tolerances. The kit capacitor's series resistance was ruled out.
+     - Every bench starts from zero with uic and 2 us supply ramps, and runs with
+       ``abstol=1e-15 vntol=1e-7 chgtol=1e-17`` on top of gear integration, at the cost of run time.
+   * - A restart early in a window could leave the sensor domain counting on from the abandoned
+       window, two counts high at f_ref/f_sen = 4.
+     - The old window fell before its return had read high, so the sensor synchroniser never saw
+       the gap.
+     - kadrix_ctrl holds the old window until its return reads high, then waits for the return to read
+       low before it opens the new one. A copy without this fails the restart checks of
+       ``make ctrl-cases``.
+   * - A start pulse of one tag clock (0.8 us) was lost, and done stayed high from the previous
+       conversion for two or three reference cycles after start.
+     - start was sampled only by the reference clock at 50 to 150 kHz.
+     - kadrix_ctrl counts start edges in flops clocked by start itself, in a two-bit Gray code so
+       that two quick edges cannot cancel. An unaccepted edge clears done at once.
+   * - The first conversion bench ran both conversions at 27 C.
+     - ``option temp`` was set before ``reset``, which reloads the deck's own temperature.
+     - The bench resets first and then sets the temperature.
