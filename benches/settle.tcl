@@ -1,11 +1,6 @@
 # KADRIX start-up bench
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts kadrix_measure.tcl]
-source [file join $root scripts kadrix_sim.tcl]
-
-set vdd [kadrix::env_value SIGNOFF_VDD]
+source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 set temperature [kadrix::env_value SIGNOFF_TEMP]
-set folder [kadrix::env_value SIGNOFF_DIR]
 set en_us 10
 set stop_us 1600
 

@@ -1,11 +1,5 @@
 # KADRIX supply sensitivity bench
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts kadrix_measure.tcl]
-source [file join $root scripts kadrix_sim.tcl]
-source [file join $root scripts kadrix_search.tcl]
-
-set vdd [kadrix::env_value SIGNOFF_VDD]
-set folder [kadrix::env_value SIGNOFF_DIR]
+source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 
 # Hold the typical flattest code, since this row gates nothing
 # The ratio at 35 C is taken at both supply ends, and the slope at 30 and 40 C.

@@ -1,11 +1,5 @@
 # KADRIX reference trim bench
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts kadrix_measure.tcl]
-source [file join $root scripts kadrix_sim.tcl]
-source [file join $root scripts kadrix_search.tcl]
-
-set vdd [kadrix::env_value SIGNOFF_VDD]
-set folder [kadrix::env_value SIGNOFF_DIR]
+source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 
 # Search the code at both insertions
 set search [kadrix::alpha_search $folder $vdd]

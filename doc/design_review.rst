@@ -81,3 +81,63 @@ First review
      - Codes stepped inside one transient per temperature. The trim, sensitivity and supply benches
        already step the codes this way.
      - CI wall time in the README
+
+Second review
+-------------
+
+A second reading of the plan raised six more cases. Each was checked with the shortest run that
+could show it, and each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the sensor at alpha 1.00 and single-device rings, the sensor ring only follows 1/Vb, so
+       the ratio keeps about 0.3 %/K and the reference is flat near alpha 1.05, below the planned
+       taps. Ideal-supply runs of a 5-stage ring gave 0.2 to 0.45 %/K at alpha 1.00.
+     - high
+     - The ring devices are stacks of three short transistors, whose threshold lies above the Vb
+       diode's through the kit's reverse short-channel effect. The sensor then has 0.44 to
+       0.62 %/K, and the flattest code falls inside the planned 1.07 to 1.21 range with codes to
+       spare, so the taps and the Vb diode were kept.
+     - ``make alpha-sweep``, sensitivity bench at every corner
+   * - 2
+     - The ratio code at the first insertion is needed before the alpha code is known, so a two-insertion
+       trim cannot compute the words.
+     - high
+     - At each insertion the procedure records the ratio code at every alpha code together with
+       f_ref, and computes the words from the two ratio codes of the kept code.
+     - Not built yet. The rule stands in the pending entry of the trim procedure.
+   * - 3
+     - A start pulse of one tag clock is lost at f_ref of 100 kHz, and done stays high from the last
+       conversion for two or three reference cycles.
+     - high
+     - Start edges and ncount are captured in flops clocked by start, and an unaccepted edge clears
+       done at once.
+     - ``make ctrl-cases`` (pulses at several phases and right after en), row ``ctrl_cases``
+   * - 4
+     - The error row leaves out the counter's quantisation, and no Ncount is set for trim or rated
+       accuracy. At Ncount 64 one count is about 4 %, or 6 C.
+     - high
+     - Trim and rated accuracy at Ncount 1024 or more, words from code/Ncount, and the worst +-1 count
+       applied to trim and measurement codes in the error bench.
+     - Not built yet. The rule stands in the pending entries of the error bench and of temp_error.
+   * - 5
+     - No configuration checks the layout or runs the extracted rows, so a shorted divider tap in the
+       drawn core would pass.
+     - high
+     - A configuration of kind analog for kadrix_core, with DRC, LVS and the three extracted rows.
+     - Not built yet. It stands in the pending list with the core layout.
+   * - 6
+     - A restart soon after a window opens lets the sensor domain count on from the abandoned window,
+       two counts high at f_ref/f_sen = 4.
+     - high
+     - The old window stays high until its return reads high, then falls, and the new window opens
+       only once the return reads low.
+     - ``make ctrl-cases`` (restart at six delays into the window, ratio 4), row ``ctrl_cases``

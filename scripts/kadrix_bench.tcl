@@ -1,0 +1,8 @@
+# KADRIX command bench set-up
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts kadrix_measure.tcl]
+source [file join $root scripts kadrix_sim.tcl]
+source [file join $root scripts kadrix_search.tcl]
+
+set vdd [kadrix::env_value SIGNOFF_VDD]
+set folder [kadrix::env_value SIGNOFF_DIR]

@@ -1,0 +1,47 @@
+# Bench fixture tests
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. scripts kadrix_sim.tcl]
+
+# Pull the level of one PWL source at a time in microseconds
+proc level_at {lines bit time_us} {
+    foreach line $lines {
+        if {[regexp "^Vtrim$bit \\S+ 0 PWL\\((.*)\\)\$" $line -> points]} {
+            set level 0
+            foreach {time value} $points {
+                if {[string map {u {}} $time] <= $time_us} {
+                    set level $value
+                }
+            }
+            return $level
+        }
+    }
+    error "no source for bit $bit"
+}
+
+test fixed-code-bits {code 5 drives bits 0 and 2 high, bit 1 low} -body {
+    set lines [kadrix::trim_fixed 1.2 5]
+    list [lindex $lines 0] [lindex $lines 2] [lindex $lines 4]
+} -result {{Vtrim0 trim0_source 0 1.2} {Vtrim1 trim1_source 0 0} {Vtrim2 trim2_source 0 1.2}}
+
+test stepped-codes {each hold carries its own code, least significant bit first} -body {
+    set lines [kadrix::trim_stepped 1.2 {0 1 2 3 4 5 6 7} 400 150]
+    set codes {}
+    foreach time_us {300 450 600 750 900 1050 1200 1350} {
+        set code 0
+        for {set bit 0} {$bit < 3} {incr bit} {
+            if {[level_at $lines $bit $time_us] > 0.6} {
+                incr code [expr {1 << $bit}]
+            }
+        }
+        lappend codes $code
+    }
+    set codes
+} -result {0 1 2 3 4 5 6 7}
+
+test env-missing {a bench outside signoff fails at once} -body {
+    unset -nocomplain ::env(SIGNOFF_KADRIX_NOKIT)
+    kadrix::env_value SIGNOFF_KADRIX_NOKIT
+} -returnCodes error -match glob -result {*is not set*}
+
+cleanupTests

@@ -1,0 +1,119 @@
+# KADRIX
+
+KADRIX is a temperature-sensor hard macro for a passive UHF RFID tag on IHP SG13G2. It converts die
+temperature from 0 to 70 C into the ratio of two ring-oscillator frequencies, for a target accuracy
+of +-2.5 C after two-point trim and an analog core power of at most 200 nW.
+
+Two matched sub-threshold inverter rings run from their own series regulators at Va = alpha*Vb, where
+Vb is the gate-source voltage of a PMOS diode carrying a temperature-flat 5 nA, so it falls with
+temperature. A 3-bit alpha trim makes the reference ring flat over temperature. The sensor ring runs
+at alpha = 1.00 and keeps a steep positive tempco. The logic counts sensor edges over Ncount
+reference cycles and returns that count as the code.
+
+```
+ ibias ─►┌────────────┐ vb ┌───────────────────────┐ va_ref ┌─────────────┐  ┌───────────┐ clk_ref
+ en ────►│ kadrix_bias│─┬─►│ kadrix_reg (trim[2:0]) │───────►│ kadrix_ring │─►│ kadrix_ls │────────┐
+         │            │ │  └───────────────────────┘        └─────────────┘  └───────────┘        ▼
+         │            │ │ nbias ┌────────────────────┐ va_sen ┌─────────────┐  ┌───────────┐ ┌─────────────┐ code[19:0]
+         └────────────┘ └──────►│ kadrix_reg (unity) │───────►│ kadrix_ring │─►│ kadrix_ls │►│ kadrix_ctrl │ done, ref_test
+                                └────────────────────┘        └─────────────┘  └───────────┘ └─────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures come from `signoff run signoff/kadrix.toml` on the schematic view (kind models), with
+estimated wire loads and junction areas. No layout exists yet, so no figure is from an extracted
+netlist. The rows that are not met or not built yet are listed, with their reasons, in
+`signoff/pending`.
+
+## Getting started
+
+You need the tools of the `chip` machine: ngspice 45 with its d_cosim library for Icarus, Icarus
+Verilog, xschem, Yosys, tclsh 8.6 with tcltest, the IHP SG13G2 kit in `$PDK_ROOT` (default
+`/opt/pdk`), and `signoff`, the project's sign-off tool. `signoff` is not part of this repository
+and is not installed by it. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+
+On a fresh machine, two commands cover the common cases:
+
+| Command | What it does |
+|---|---|
+| `make conversion` | Builds the netlists and the logic, then converts once at 0 C and once at 70 C at the typical corner and prints both codes and `code_rise`. |
+| `make test` | Runs the Tcl measurement tests and the directed logic cases. |
+
+`bash .ci/run` runs what CI runs: it installs missing Debian packages, builds everything from
+source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
+`N passed, N failed` last. CI_WALL_TIME
+
+`make help` lists every target.
+
+## Design
+
+| Cell | View | Contents |
+|---|---|---|
+| kadrix_bias | xschem leaf | PMOS input diode for the 5 nA bench current, enabled PMOS mirror, Vb diode (PMOS W 0.5 um, L 5 um) with 1 pF, NMOS bias diode for the OTA tails |
+| kadrix_reg | xschem leaf | five-transistor OTA (NMOS pair in weak inversion), PMOS pass device, rhigh divider with taps for alpha 1.07 to 1.21, transmission-gate selector with the `unity` input, 1 pF Miller capacitor with a 2 MOhm zero resistor, 1 pF decoupling |
+| kadrix_ring | xschem leaf | five inverters, each pull-up and pull-down a stack of three short devices, 17 fF cap_cmim on every stage |
+| kadrix_ls | xschem leaf | input inverter on va, cross-coupled latch with a limited tail, starved output inverter |
+| kadrix_core | SPICE | bias, both regulators and both rings (`spice/kadrix_core.spice`) |
+| kadrix_analog | SPICE | kadrix_core, both level shifters, each loading one sg13g2_buf_1 (`spice/kadrix_analog.spice`) |
+| kadrix_ctrl | SystemVerilog | conversion control, `rtl/kadrix_ctrl.sv` |
+
+The ring inverters use stacks of short devices on purpose. Their threshold lies above the Vb diode's
+through the kit's reverse short-channel effect, so at alpha 1.00 the sensor ring speeds up with
+temperature by 0.44 to 0.62 %/K, and the reference is flat near alpha 1.12 at every corner. With
+single long devices the sensor kept only about 0.3 %/K (`doc/failures.rst`).
+
+### Macro ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.1 to 1.3 V |
+| ibias | input | 5 nA temperature-flat bench current, drawn from vdd through the input diode |
+| en | input | enables bias, regulators and rings; low clears kadrix_ctrl |
+| rst_n | input | asynchronous reset, released synchronously in each clock domain |
+| start | input | a rising edge requests a conversion, also during one; it is captured by flops clocked by start itself, so a one-cycle tag pulse is kept |
+| ncount[15:0] | input | reference cycles in the window, sampled at start; 1 to 63 are raised to 64; 0 gives done at once with code 0 |
+| trim[2:0] | input | reference alpha code, 0 for 1.07 up to 7 for 1.21; it goes to the reference regulator directly |
+| test | input | puts f_ref/16 on ref_test |
+| code[19:0] | output | sensor edges counted in the window, saturating |
+| done | output | high once code is stable; falls at once on a new start edge |
+| ref_test | output | f_ref/16 while test is high, else low |
+
+### Conversion sequence
+
+After en rises or reset is released, the reference domain counts 128 reference cycles before a
+conversion may start, so the regulators and rings have settled. A start edge is captured at once and
+waits for that warm-up if it comes early. The window is raised for ncount reference cycles and
+passed to the sensor domain through a two-flop synchroniser. The sensor domain returns it through a
+second synchroniser, and done rises only after the returned window has fallen. A restart keeps the
+old window high until its return has been seen, so the sensor counter never runs on across windows.
+
+## Benches
+
+| Bench | How it runs | Rows |
+|---|---|---|
+| conversion | `benches/conversion.sp`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim, from en rising, at 0 and 70 C | conversion_typical, conversion |
+| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C, the flattest code kept, then that code at 0, 35 and 70 C | fref_drift |
+| sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
+| power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, idle current with en low | power |
+| settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
+| stability | `benches/stability.sp`: both regulators into their rings' averaged loads, every trim code | pm_ref, pm_sen |
+| supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
+| ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
+
+Every bench starts the circuit from zero with 2 us supply ramps (uic), feeds the bench current
+through 10 GOhm and 100 fF, drives logic inputs through 10 kOhm with 100 ns edges, and loads each
+level shifter with one sg13g2_buf_1. The simulations run with gear integration and
+`abstol=1e-15 vntol=1e-7 chgtol=1e-17`, because looser tolerances stop with "timestep too small"
+once the level shifters switch. `make alpha-sweep` writes `doc/alpha_sweep.rst`.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/design_review.rst` | findings of the plan reviews, with the run that covers each |
+| `doc/failures.rst` | design failures met so far, with cause and fix |
+| `doc/alpha_sweep.rst` | f_ref at every trim code and f_sen at 0 and 70 C, typical schematic |
+| `signoff/pending` | every unmet row and every part not built yet |
