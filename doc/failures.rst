@@ -42,11 +42,14 @@ that was kept. Figures name the run that showed them.
      - Not fixed yet. A contention-free input stage is the expected fix. The power row at tt is met
        with the present shifter.
    * - Whole-circuit transients stopped with "timestep too small" between 2 us and 700 us, on
-       different nodes from run to run.
-     - Not fully found. It needs the level shifters together with the regulators, and disappears
-       with tight charge and current tolerances. The kit capacitor's series resistance was ruled out.
-     - Every bench starts from zero with uic and 2 us supply ramps, and runs with
-       ``abstol=1e-15 vntol=1e-7 chgtol=1e-17`` on top of gear integration, at the cost of run time.
+       different nodes from run to run (power and conversion benches, all three corners).
+     - Not fully found. It needs the level shifters together with the regulators. The inner nodes of
+       the stacked ring devices and of the shifter's limiter stack carried only junction capacitance at
+       nanoampere currents, and estimated wire loads there let the typical corner run at default
+       tolerances, but not ss or ff. The kit capacitor's series resistance was ruled out.
+     - Estimated wire loads of 0.5 to 2 fF (cap_cpara) on those inner nodes, every bench started from
+       zero with uic and 2 us supply ramps, and ``abstol=1e-15 vntol=1e-7 chgtol=1e-17`` on top of
+       gear integration, at two to three times the run time of the default tolerances.
    * - A restart early in a window could leave the sensor domain counting on from the abandoned
        window, two counts high at f_ref/f_sen = 4.
      - The old window fell before its return had read high, so the sensor synchroniser never saw

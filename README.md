@@ -107,7 +107,8 @@ Every bench starts the circuit from zero with 2 us supply ramps (uic), feeds the
 through 10 GOhm and 100 fF, drives logic inputs through 10 kOhm with 100 ns edges, and loads each
 level shifter with one sg13g2_buf_1. The simulations run with gear integration and
 `abstol=1e-15 vntol=1e-7 chgtol=1e-17`, because looser tolerances stop with "timestep too small"
-once the level shifters switch. `make alpha-sweep` writes `doc/alpha_sweep.rst`.
+once the level shifters switch (`doc/failures.rst`). `make alpha-sweep` writes
+`doc/alpha_sweep.rst`.
 
 ## Documents
 
