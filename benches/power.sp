@@ -31,19 +31,19 @@ Vss vss 0 0
 set num_threads=1
 
 * Average every supply current after settling
-tran 0.1u 1000u 0 0.5u uic
-meas tran total avg i(vdd) from=600u to=1000u
-meas tran logic avg i(vddd) from=600u to=1000u
-meas tran bias avg xbias:vdd#branch from=600u to=1000u
-meas tran reg_ref avg xreg_ref:vdd#branch from=600u to=1000u
-meas tran reg_sen avg xreg_sen:vdd#branch from=600u to=1000u
-meas tran ring_ref avg xring_ref:va#branch from=600u to=1000u
-meas tran ring_sen avg xring_sen:va#branch from=600u to=1000u
-meas tran ls_ref avg xls_ref:vdd#branch from=600u to=1000u
-meas tran ls_sen avg xls_sen:vdd#branch from=600u to=1000u
-meas tran ls_ref_va avg xls_ref:va#branch from=600u to=1000u
-meas tran ls_sen_va avg xls_sen:va#branch from=600u to=1000u
-meas tran supply avg v(vdd) from=600u to=1000u
+tran 0.1u 800u 0 0.5u uic
+meas tran total avg i(vdd) from=500u to=800u
+meas tran logic avg i(vddd) from=500u to=800u
+meas tran bias avg xbias:vdd#branch from=500u to=800u
+meas tran reg_ref avg xreg_ref:vdd#branch from=500u to=800u
+meas tran reg_sen avg xreg_sen:vdd#branch from=500u to=800u
+meas tran ring_ref avg xring_ref:va#branch from=500u to=800u
+meas tran ring_sen avg xring_sen:va#branch from=500u to=800u
+meas tran ls_ref avg xls_ref:vdd#branch from=500u to=800u
+meas tran ls_sen avg xls_sen:vdd#branch from=500u to=800u
+meas tran ls_ref_va avg xls_ref:va#branch from=500u to=800u
+meas tran ls_sen_va avg xls_sen:va#branch from=500u to=800u
+meas tran supply avg v(vdd) from=500u to=800u
 
 * Print each block's current
 let i_bias_na = bias*1e9
@@ -74,8 +74,8 @@ echo "core_power_nw = $&core_power_nw"
 * Hold en low for the idle current
 alterparam en_at=1
 reset
-tran 0.1u 200u 0 0.5u uic
-meas tran idle avg i(vdd) from=100u to=200u
+tran 0.1u 150u 0 0.5u uic
+meas tran idle avg i(vdd) from=80u to=150u
 let i_idle_na = -idle*1e9
 echo "i_idle_na = $&i_idle_na"
 .endc

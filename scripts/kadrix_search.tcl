@@ -41,7 +41,9 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
         set readings {}
         foreach code $codes {
             set end [expr {$search_first_us + $code * $search_hold_us}]
-            set frequency [kadrix::clock_frequency $wave v(clk_ref) $vdd [expr {$end - $search_window_us}] $end]
+            # Take two whole periods at least, since the slowest code at ss gives
+            # only about four inside the window.
+            set frequency [kadrix::clock_frequency $wave v(clk_ref) $vdd [expr {$end - $search_window_us}] $end 2]
             dict set readings $code $frequency
         }
         dict set result ref $temperature $readings

@@ -139,7 +139,7 @@ proc kadrix::run_transients {folder jobs} {
         lassign $job name temperature fixture stop_us signals
         lassign [kadrix::write_transient $folder $name $temperature $fixture $stop_us $signals] deck data log
         puts "running $name at $temperature C, ${stop_us} us"
-        set channel [open "|ngspice -b [list $deck] > [list $log] 2>@1" r]
+        set channel [open "|ngspice -b -o [list $log] [list $deck] 2>@1" r]
         lappend running [list $name $deck $data $log $channel]
     }
     set waves [dict create]
@@ -167,8 +167,8 @@ proc kadrix::run_transient {folder name temperature fixture stop_us signals} {
 }
 
 # Frequency of a clock inside a window, from its rising edges at half supply
-proc kadrix::clock_frequency {wave signal vdd from_us to_us} {
+proc kadrix::clock_frequency {wave signal vdd from_us to_us {minimum_periods 4}} {
     set edges [kadrix::rising_edges [dict get $wave time] [dict get $wave $signal] [expr {$vdd / 2.0}]]
     set edges [kadrix::edges_between $edges [expr {$from_us * 1e-6}] [expr {$to_us * 1e-6}]]
-    return [kadrix::frequency $edges]
+    return [kadrix::frequency $edges $minimum_periods]
 }

@@ -1,11 +1,6 @@
-* KADRIX conversion at 0 and 70 C
-
-.include $ROOT/spice/kadrix_core.spice
-.include $ROOT/spice/kadrix_analog.spice
-.include $ROOT/benches/lib/kadrix_ctrl_cosim.spice
-.model kadrix_ctrl_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/kadrix_ctrl.vvp"]
-.csparam threshold={vdd/2}
+* KADRIX conversion fixture
+* The conversion bench includes this after the header, the cells and the
+* co-simulation wrapper, once for each temperature.
 
 * Keep the XSPICE bridges from forcing trtol to 1 on the whole circuit
 .option xtrtol=7
@@ -72,64 +67,3 @@ xctrl clk_ref clk_sen en rst_n start
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 + done ref_test vddd 0
 + kadrix_ctrl_cosim vdd={vdd}
-
-.control
-set num_threads=1
-save done clk_ref clk_sen code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-
-* Convert at 0 C
-* The transient stops as soon as done rises, since code is stable by then.
-reset
-option temp=0
-stop when v(done) > 0.5
-tran 0.2u 6m 0 0.5u uic
-let last = length(time) - 1
-let code = 0
-let weight = 1
-foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-  let code = code + weight * (v($node)[last] gt threshold)
-  let weight = weight * 2
-end
-let done_at = -1
-meas tran done_at when v(done)=0.5 rise=1
-let finished = (v(done)[last] gt 0.5) and (done_at gt 0)
-if finished
-  let done_us = done_at*1e6
-  echo "done_0c_us = $&done_us"
-  echo "code_0c = $&code"
-  set code_cold = $&code
-else
-  echo "conversion: no done at 0 C"
-end
-
-* Convert at 70 C
-reset
-option temp=70
-stop when v(done) > 0.5
-tran 0.2u 6m 0 0.5u uic
-let last = length(time) - 1
-let code = 0
-let weight = 1
-foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-  let code = code + weight * (v($node)[last] gt threshold)
-  let weight = weight * 2
-end
-let done_at = -1
-meas tran done_at when v(done)=0.5 rise=1
-let finished = (v(done)[last] gt 0.5) and (done_at gt 0)
-if finished
-  let done_us = done_at*1e6
-  echo "done_70c_us = $&done_us"
-  echo "code_70c = $&code"
-  set code_hot = $&code
-else
-  echo "conversion: no done at 70 C"
-end
-
-* Report the rise
-* A conversion without done leaves its code unset, and this line then fails.
-let code_rise = $code_hot - $code_cold
-echo "code_rise = $&code_rise"
-.endc
-.end

@@ -94,7 +94,7 @@ old window high until its return has been seen, so the sensor counter never runs
 
 | Bench | How it runs | Rows |
 |---|---|---|
-| conversion | `benches/conversion.sp`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim, from en rising, at 0 and 70 C | conversion_typical, conversion |
+| conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
 | trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C, the flattest code kept, then that code at 0, 35 and 70 C | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, idle current with en low | power |
