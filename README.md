@@ -21,7 +21,20 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Figure | Bench, corner, view |
+|---|---|---|---|
+| power | at most 200 nW | 104.2 nW (86.8 nA: bias 15.4, regulators 27.8 and 22.3 with their rings, shifters 12.5 and 8.9; clock buffers 3.0 nA apart) | power, tt, schematic |
+| pm_ref | at least 45 deg | 75.0 deg (tt), 73.7 deg (ff) | stability, worst of eight codes, schematic |
+| pm_sen | at least 45 deg | 73.7 deg (tt), 71.0 deg (ff) | stability, schematic |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.14 C (ratio tempco 0.57 %/K at code 3) | supply, tt, schematic |
+| ctrl_cases | 0 failures | 0 of 74 checks failed | ctrl_cases, Icarus |
+| conversion | at least 1 LSB | codes at 0 C of 21 (tt), 16 (ss), 28 (ff); the 70 C codes were still running | an earlier deck form of the conversion bench, schematic |
+| fref_drift, sensitivity, settle, conversion_typical | see `signoff/kadrix.limits.toml` | read them from `signoff run`; they had not finished when this table was written | trim, sensitivity, settle, conversion |
+
+The OTA tail node sits at 293 mV at tt, which is the tail headroom, and the pass gates at 0.91 and 0.92 V
+(stability bench, tt). The ring-level figures behind the design choice (sensor tempco at alpha 1.00 of
+0.55, 0.62 and 0.44 %/K at tt, ss and ff, flat alpha near 1.12) come from block runs of the ring and
+level shifter on an ideal alpha*Vb supply, which are not part of sign-off.
 
 Figures come from `signoff run signoff/kadrix.toml` on the schematic view (kind models), with
 estimated wire loads and junction areas. No layout exists yet, so no figure is from an extracted
@@ -44,7 +57,7 @@ On a fresh machine, two commands cover the common cases:
 
 `bash .ci/run` runs what CI runs: it installs missing Debian packages, builds everything from
 source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
-`N passed, N failed` last. CI_WALL_TIME
+`N passed, N failed` last. A whole CI run takes about an hour of wall time on 8 cores, over the 30-minute aim, because the SG13G2 transistor benches need tight simulator tolerances. The figure comes from the runs of this revision, whose whole run on a clean clone had not ended when this was written.
 
 `make help` lists every target.
 
