@@ -31,19 +31,19 @@ Vss vss 0 0
 set num_threads=1
 
 * Average every supply current after settling
-tran 0.1u 800u 0 0.5u uic
-meas tran total avg i(vdd) from=500u to=800u
-meas tran logic avg i(vddd) from=500u to=800u
-meas tran bias avg xbias:vdd#branch from=500u to=800u
-meas tran reg_ref avg xreg_ref:vdd#branch from=500u to=800u
-meas tran reg_sen avg xreg_sen:vdd#branch from=500u to=800u
-meas tran ring_ref avg xring_ref:va#branch from=500u to=800u
-meas tran ring_sen avg xring_sen:va#branch from=500u to=800u
-meas tran ls_ref avg xls_ref:vdd#branch from=500u to=800u
-meas tran ls_sen avg xls_sen:vdd#branch from=500u to=800u
-meas tran ls_ref_va avg xls_ref:va#branch from=500u to=800u
-meas tran ls_sen_va avg xls_sen:va#branch from=500u to=800u
-meas tran supply avg v(vdd) from=500u to=800u
+tran 0.1u 450u 0 0.5u uic
+meas tran total avg i(vdd) from=300u to=450u
+meas tran logic avg i(vddd) from=300u to=450u
+meas tran bias avg xbias:vdd#branch from=300u to=450u
+meas tran reg_ref avg xreg_ref:vdd#branch from=300u to=450u
+meas tran reg_sen avg xreg_sen:vdd#branch from=300u to=450u
+meas tran ring_ref avg xring_ref:va#branch from=300u to=450u
+meas tran ring_sen avg xring_sen:va#branch from=300u to=450u
+meas tran ls_ref avg xls_ref:vdd#branch from=300u to=450u
+meas tran ls_sen avg xls_sen:vdd#branch from=300u to=450u
+meas tran ls_ref_va avg xls_ref:va#branch from=300u to=450u
+meas tran ls_sen_va avg xls_sen:va#branch from=300u to=450u
+meas tran supply avg v(vdd) from=300u to=450u
 
 * Print each block's current
 let i_bias_na = bias*1e9

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 set temperature [kadrix::env_value SIGNOFF_TEMP]
 set en_us 10
-set stop_us 1600
+set stop_us 1000
 
 # Start from en rising at the lowest and highest trim codes
 set jobs {}

@@ -63,38 +63,39 @@ reset
 
 * relax reltol for this run only, since the ring load needs a few percent accuracy
 option reltol=1e-3
-tran 20n 150u 0 200n
+tran 20n 260u 0 200n
 option reltol=1e-4
 
-* average over four ring periods after the regulators settle
+* average over two ring periods after the regulators settle
+* The slowest sensor ring (ss, 0 C) has a period near 53 us.
 let va_ring_ref = -1
 let va_ring_sen = -1
-meas tran va_ring_ref avg v(va_ref) from=30u to=150u
-meas tran va_ring_sen avg v(va_sen) from=30u to=150u
+meas tran va_ring_ref avg v(va_ref) from=40u to=260u
+meas tran va_ring_sen avg v(va_sen) from=40u to=260u
 let half_ref = va_ring_ref/2
 let half_sen = va_ring_sen/2
 let t1_ref = -1
 let t2_ref = -1
 let t1_sen = -1
 let t2_sen = -1
-meas tran t1_ref when v(out_ref)=$&half_ref rise=1 td=30u
-meas tran t2_ref when v(out_ref)=$&half_ref rise=5 td=30u
-meas tran t1_sen when v(out_sen)=$&half_sen rise=1 td=30u
-meas tran t2_sen when v(out_sen)=$&half_sen rise=5 td=30u
+meas tran t1_ref when v(out_ref)=$&half_ref rise=1 td=40u
+meas tran t2_ref when v(out_ref)=$&half_ref rise=3 td=40u
+meas tran t1_sen when v(out_sen)=$&half_sen rise=1 td=40u
+meas tran t2_sen when v(out_sen)=$&half_sen rise=3 td=40u
 set rload_ref = 1e15
 set cload_ref = 1e-18
 set rload_sen = 1e15
 set cload_sen = 1e-18
 if va_ring_ref <= 0 or va_ring_sen <= 0 or t1_ref < 0 or t2_ref < 0 or t1_sen < 0 or t2_sen < 0
-  echo "stability: a ring did not run four periods within 150 us"
+  echo "stability: a ring did not run two periods within 260 us"
   set failed = 1
 else
   let i_ref = -1
   let i_sen = -1
   meas tran i_ref avg i(vring_ref) from=$&t1_ref to=$&t2_ref
   meas tran i_sen avg i(vring_sen) from=$&t1_sen to=$&t2_sen
-  let f_ref = 4/(t2_ref - t1_ref)
-  let f_sen = 4/(t2_sen - t1_sen)
+  let f_ref = 2/(t2_ref - t1_ref)
+  let f_sen = 2/(t2_sen - t1_sen)
   if i_ref <= 0 or i_sen <= 0
     echo "stability: no ring supply current"
     set failed = 1

@@ -11,6 +11,7 @@ foreach temperature {0 70} {
         puts [format "fref_code%d_%dc_khz = %.3f" $step $temperature [expr {[dict get $search ref $temperature $step] / 1e3}]]
     }
     puts [format "fsen_%dc_khz = %.3f" $temperature [expr {[dict get $search sen $temperature] / 1e3}]]
+    puts [format "vb_%dc_mv = %.2f" $temperature [expr {[dict get $search vb $temperature] * 1e3}]]
 }
 
 # Hold the kept code from 0 to 70 C

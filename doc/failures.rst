@@ -50,6 +50,22 @@ that was kept. Figures name the run that showed them.
      - Estimated wire loads of 0.5 to 2 fF (cap_cpara) on those inner nodes, every bench started from
        zero with uic and 2 us supply ramps, and ``abstol=1e-15 vntol=1e-7 chgtol=1e-17`` on top of
        gear integration, at two to three times the run time of the default tolerances.
+   * - In CI the trim, sensitivity, settle and conversion runs did not finish inside their
+       30 and 60-minute time-outs, and the whole run took 5402 s.
+     - At the tight tolerances each ring period costs about 500 time points, most of them in the
+       level shifter's latch flip and the buffer edges (a ring and shifter alone need 2500 Newton
+       iterations a period against 100 for the ring). The benches simulated 600 us for each
+       fixed-code point and 1450 us for each code search, three times the settling they need.
+       Looser options were tried on the whole circuit and on a ring with its shifter, at tt, ss and
+       ff, 0 and 70 C: ``reltol=1e-4`` alone, ``abstol=1e-15 chgtol=1e-17`` without ``reltol``,
+       and an operating-point start with the rings kicked by ``.ic``. Each stopped with
+       "timestep too small" in some run, and the operating point failed at ss with en low.
+     - The options stay. Windows are now sized from settling runs: from zero, both rings are
+       within 0.01 % of their final frequency by 280 us, and within 0.1 % 60 us after a code
+       step (ss and tt, 0 C). Fixed points run to 500 us, the search holds each code for
+       120 us, the settle bench stops at 1000 us and the power bench at 450 us. The stability
+       bench averages the ring load over two periods in 260 us, which also ends the missing
+       sensor measurement at ss. A cheaper level shifter is still open.
    * - A restart early in a window could leave the sensor domain counting on from the abandoned
        window, two counts high at f_ref/f_sen = 4.
      - The old window fell before its return had read high, so the sensor synchroniser never saw

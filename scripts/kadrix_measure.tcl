@@ -88,6 +88,45 @@ proc kadrix::frequency {edges {minimum_periods 4}} {
     return [expr {($count - 1) / $span}]
 }
 
+# Time-weighted average of a waveform between two times (trapezoids)
+proc kadrix::window_average {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times but [llength $values] values"
+    }
+    if {$to <= $from} {
+        error "window from $from to $to is empty"
+    }
+    set area 0.0
+    set covered 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        if {![string is double -strict $time] || ![string is double -strict $value]} {
+            error "sample '$time $value' is not a number"
+        }
+        if {$previous_time ne {}} {
+            if {$time < $previous_time} {
+                error "time runs backwards at $time"
+            }
+            set low [expr {max($previous_time, $from)}]
+            set high [expr {min($time, $to)}]
+            if {$high > $low && $time > $previous_time} {
+                # Interpolate the ends of the part inside the window
+                set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+                set at_low [expr {$previous_value + $slope * ($low - $previous_time)}]
+                set at_high [expr {$previous_value + $slope * ($high - $previous_time)}]
+                set area [expr {$area + 0.5 * ($at_low + $at_high) * ($high - $low)}]
+                set covered [expr {$covered + $high - $low}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {abs($covered - ($to - $from)) > 1e-9 * ($to - $from)} {
+        error "the waveform covers only [format %.3g $covered] s of the [format %.3g [expr {$to - $from}]] s window"
+    }
+    return [expr {$area / $covered}]
+}
+
 # Time after start until every later period stays within a tolerance
 # The final frequency is the mean of the last final_periods periods.
 proc kadrix::settle_time {edges start tolerance {final_periods 10}} {

@@ -4,14 +4,19 @@ namespace eval kadrix {
     # Reference alpha of each trim code
     variable alpha_of_code {1.07 1.09 1.11 1.13 1.15 1.17 1.19 1.21}
 
-    # Search timing: the first code also covers start-up from en
-    variable search_first_us 400
-    variable search_hold_us 150
-    variable search_window_us 100
+    # Search timing: the first code also covers start-up from en. The rings
+    # run within 0.01 % of their final frequency 280 us after a start from
+    # zero, and within 0.1 % 60 us after a code step (ss and tt, 0 C). The
+    # window holds two periods of the slowest code (24 us at ss, 0 C).
+    variable search_first_us 280
+    variable search_hold_us 120
+    variable search_window_us 75
 
-    # Fixed-code runs
-    variable fixed_from_us 300
-    variable fixed_stop_us 600
+    # Fixed-code runs: the window holds three periods of the slowest sensor
+    # ring (53 us at ss, 0 C) wherever its edges fall
+    variable fixed_from_us 280
+    variable fixed_stop_us 500
+    variable fixed_minimum_periods 3
 
     # Typical flattest code, held where a bench does not search
     variable typical_code 3
@@ -31,7 +36,7 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
     foreach temperature $temperatures {
         lappend jobs [list search_${temperature}c $temperature \
             [kadrix::analog_fixture $vdd 10 [kadrix::trim_stepped $vdd $codes $search_first_us $search_hold_us]] \
-            $stop {v(clk_ref) v(clk_sen)}]
+            $stop {v(clk_ref) v(clk_sen) v(xanalog.xcore.vb)}]
     }
     set waves [kadrix::run_transients $folder $jobs]
 
@@ -42,12 +47,14 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
         foreach code $codes {
             set end [expr {$search_first_us + $code * $search_hold_us}]
             # Take two whole periods at least, since the slowest code at ss gives
-            # only about four inside the window.
+            # only about three inside the window.
             set frequency [kadrix::clock_frequency $wave v(clk_ref) $vdd [expr {$end - $search_window_us}] $end 2]
             dict set readings $code $frequency
         }
         dict set result ref $temperature $readings
         dict set result sen $temperature [kadrix::clock_frequency $wave v(clk_sen) $vdd [expr {$search_first_us - $search_window_us}] $stop]
+        dict set result vb $temperature [kadrix::window_average [dict get $wave time] [dict get $wave v(xanalog.xcore.vb)] \
+            [expr {($search_first_us - $search_window_us) * 1e-6}] [expr {$stop * 1e-6}]]
     }
     set cold [dict get $result ref [lindex $temperatures 0]]
     set hot [dict get $result ref [lindex $temperatures end]]
@@ -69,6 +76,7 @@ proc kadrix::write_search_table {search path} {
     }
     puts $handle [format "sensor %-6.2f %-14.3f %-14.3f %+.2f %%" 1.00 [expr {[dict get $search sen $cold] / 1e3}] \
         [expr {[dict get $search sen $hot] / 1e3}] [expr {([dict get $search sen $hot] / [dict get $search sen $cold] - 1.0) * 100.0}]]
+    puts $handle [format "vb     %-6s %-14.2f %-14.2f mV" - [expr {[dict get $search vb $cold] * 1e3}] [expr {[dict get $search vb $hot] * 1e3}]]
     puts $handle "kept code [dict get $search code]"
     close $handle
 }
@@ -79,6 +87,7 @@ proc kadrix::write_search_table {search path} {
 proc kadrix::fixed_points {folder code points} {
     variable fixed_from_us
     variable fixed_stop_us
+    variable fixed_minimum_periods
     set jobs {}
     foreach point $points {
         lassign $point name temperature supply
@@ -91,8 +100,10 @@ proc kadrix::fixed_points {folder code points} {
     foreach point $points {
         lassign $point name temperature supply
         set wave [dict get $waves $name]
-        dict set result $name ref [kadrix::clock_frequency $wave v(clk_ref) $supply $fixed_from_us $fixed_stop_us]
-        dict set result $name sen [kadrix::clock_frequency $wave v(clk_sen) $supply $fixed_from_us $fixed_stop_us]
+        foreach ring {ref sen} {
+            dict set result $name $ring [kadrix::clock_frequency $wave v(clk_$ring) $supply \
+                $fixed_from_us $fixed_stop_us $fixed_minimum_periods]
+        }
     }
     return $result
 }

@@ -109,6 +109,27 @@ test tempco-order {temperatures out of order fail} -body {
     kadrix::tempco_pct 1.0 1.05 40 30
 } -returnCodes error -match glob -result {*not in rising order}
 
+test average-ramp {a ramp from 0 to 2 over 0 to 2 s averages 0.5 over its first second} -body {
+    format %.6f [kadrix::window_average {0 2} {0 2} 0 1]
+} -result 0.500000
+
+test average-step-order {a step averages by time, not by sample count} -body {
+    list [format %.4f [kadrix::window_average {0 1 1.001 4} {1 1 3 3} 0 4]] \
+        [format %.4f [kadrix::window_average {0 3 3.001 4} {3 3 1 1} 0 4]]
+} -result {2.4998 2.5003}
+
+test average-short {a window past the waveform's end fails} -body {
+    kadrix::window_average {0 1} {1 1} 0 2
+} -returnCodes error -match glob -result {*covers only*}
+
+test average-garbled {a sample that is not a number fails} -body {
+    kadrix::window_average {0 x 2} {1 1 1} 0 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test average-lengths {unequal columns fail} -body {
+    kadrix::window_average {0 1 2} {1 1} 0 2
+} -returnCodes error -match glob -result {*times but*}
+
 test wrdata-read {a wrdata file reads into named columns} -body {
     set wave [kadrix::read_wrdata [file join $cases wrdata_good.txt]]
     list [dict keys $wave] [lindex [dict get $wave v(clk_ref)] 2]

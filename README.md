@@ -108,7 +108,7 @@ old window high until its return has been seen, so the sensor counter never runs
 | Bench | How it runs | Rows |
 |---|---|---|
 | conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
-| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C, the flattest code kept, then that code at 0, 35 and 70 C | fref_drift |
+| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C (280 us for the first, 120 us for each next, each read over its last 75 us), the flattest code kept, then that code at 0, 35 and 70 C (read from 280 to 500 us) | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, idle current with en low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
@@ -116,7 +116,8 @@ old window high until its return has been seen, so the sensor counter never runs
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
 
-Every bench starts the circuit from zero with 2 us supply ramps (uic), feeds the bench current
+Every bench but stability starts the circuit from zero with 2 us supply ramps (uic); stability
+starts from its operating point with both rings kicked by `.ic`. Every bench feeds the bench current
 through 10 GOhm and 100 fF, drives logic inputs through 10 kOhm with 100 ns edges, and loads each
 level shifter with one sg13g2_buf_1. The simulations run with gear integration and
 `abstol=1e-15 vntol=1e-7 chgtol=1e-17`, because looser tolerances stop with "timestep too small"
