@@ -66,6 +66,11 @@ that was kept. Figures name the run that showed them.
        120 us, the settle bench stops at 1000 us and the power bench at 450 us. The stability
        bench averages the ring load over two periods in 260 us, which also ends the missing
        sensor measurement at ss. A cheaper level shifter is still open.
+   * - A trim bench spent 28 minutes between its code search and its fixed points, with no
+       simulator running (``signoff sim`` trim, tt).
+     - The waveform reader appended each sample by rebuilding its column list, which is quadratic
+       in the 150,000 samples of a search transient.
+     - The reader appends to one list a column; the same file now reads in 1.5 s.
    * - A restart early in a window could leave the sensor domain counting on from the abandoned
        window, two counts high at f_ref/f_sen = 4.
      - The old window fell before its return had read high, so the sensor synchroniser never saw

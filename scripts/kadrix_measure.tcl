@@ -19,7 +19,10 @@ proc kadrix::read_wrdata {path} {
     if {$width < 2} {
         error "waveform file $path has no signal columns"
     }
-    set columns [lrepeat $width {}]
+    # Append to one list a column, which keeps a long waveform linear in time
+    for {set i 0} {$i < $width} {incr i} {
+        set columns($i) {}
+    }
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
@@ -27,17 +30,18 @@ proc kadrix::read_wrdata {path} {
         if {[llength $fields] != $width} {
             error "line $row of $path has [llength $fields] fields, not $width"
         }
-        for {set i 0} {$i < $width} {incr i} {
-            set value [lindex $fields $i]
+        set i 0
+        foreach value $fields {
             if {![string is double -strict $value]} {
                 error "line $row of $path holds '$value', not a number"
             }
-            lset columns $i [linsert [lindex $columns $i] end $value]
+            lappend columns($i) $value
+            incr i
         }
     }
     set result [dict create]
-    foreach name $names column $columns {
-        dict set result $name $column
+    for {set i 0} {$i < $width} {incr i} {
+        dict set result [lindex $names $i] $columns($i)
     }
     return $result
 }
