@@ -50,7 +50,9 @@ end
     return $deck
 }
 
-# Run both conversions side by side
+# Run both conversions side by side inside the run folder, where the
+# co-simulation finds its image by the relative path of sim_args
+cd $folder
 set running {}
 foreach temperature {0 70} {
     set deck [conversion_deck $folder $root $temperature]

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding was
-worked through as a concrete failing case, and the plan was changed where the case held. No limit
+This page lists the findings of two readings of the plan against the specification. Each finding
+is a concrete failing case, and the plan was changed where the case held. No limit
 was eased. The table gives, for each finding, the test or run that covers it now, or says plainly
 that it comes with a part that is not built yet.
 
@@ -85,8 +85,9 @@ First review
 Second review
 -------------
 
-A second reading of the plan raised six more cases. Each was checked with the shortest run that
-could show it, and each held for the plan.
+A second reading of the plan raised six more cases. Cases 1, 3 and 6 were checked with the shortest
+run that could show them, and held for the plan. Cases 2, 4 and 5 concern parts that are not built
+yet, and were judged from the plan alone; they hold for it.
 
 .. list-table::
    :header-rows: 1
