@@ -61,10 +61,7 @@ set failed = 0
 alterparam b2 = 1
 reset
 
-* relax reltol for this run only, since the ring load needs a few percent accuracy
-option reltol=1e-3
 tran 20n 260u 0 200n
-option reltol=1e-4
 
 * average over two ring periods after the regulators settle
 * The slowest sensor ring (ss, 0 C) has a period near 53 us.

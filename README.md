@@ -21,25 +21,28 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-| Row | Limit | Figure | Bench, corner, view |
-|---|---|---|---|
-| power | at most 200 nW | 104.2 nW (86.8 nA: bias 15.4, regulators 27.8 and 22.3 with their rings, shifters 12.5 and 8.9; clock buffers 3.0 nA apart) | power, tt, schematic |
-| pm_ref | at least 45 deg | 75.0 deg (tt), 73.7 deg (ff) | stability, worst of eight codes, schematic |
-| pm_sen | at least 45 deg | 73.7 deg (tt), 71.0 deg (ff) | stability, schematic |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.14 C (ratio tempco 0.57 %/K at code 3) | supply, tt, schematic |
-| ctrl_cases | 0 failures | 0 of 74 checks failed | ctrl_cases, Icarus |
-| conversion | at least 1 LSB | codes at 0 C of 21 (tt), 16 (ss), 28 (ff); the 70 C codes were still running | an earlier deck form of the conversion bench, schematic |
-| fref_drift, sensitivity, settle, conversion_typical | see `signoff/kadrix.limits.toml` | read them from `signoff run`; they had not finished when this table was written | trim, sensitivity, settle, conversion |
+Every figure below comes from `signoff run signoff/kadrix.toml` on a clean clone (the CI run of this
+revision), on the schematic view with estimated wire loads and junction areas. No layout exists yet,
+so no figure is from an extracted netlist.
 
-The OTA tail node sits at 293 mV at tt, which is the tail headroom, and the pass gates at 0.91 and 0.92 V
-(stability bench, tt). The ring-level figures behind the design choice (sensor tempco at alpha 1.00 of
-0.55, 0.62 and 0.44 %/K at tt, ss and ff, flat alpha near 1.12) come from block runs of the ring and
-level shifter on an ideal alpha*Vb supply, which are not part of sign-off.
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| fref_drift | at most 5 % | 2.49 % (code 3) | 2.00 % (code 3) | @FF_DRIFT@ | trim |
+| sensitivity | at least 0.3 %/K | 0.570 %/K | 0.671 %/K | @FF_SENS@ | sensitivity |
+| power | at most 200 nW | 103.8 nW | | | power |
+| settle | at most 500 us | | 218.8 us | | settle |
+| pm_ref | at least 45 deg | 75.0 deg | 76.0 deg | @FF_PMREF@ | stability |
+| pm_sen | at least 45 deg | 73.6 deg | 76.4 deg | @FF_PMSEN@ | stability |
+| conversion_typical, conversion | at least 1 LSB | @TT_CONV@ | @SS_CONV@ | @FF_CONV@ | conversion |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.14 C | 0.24 C | 0.42 C | supply |
+| ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
 
-Figures come from `signoff run signoff/kadrix.toml` on the schematic view (kind models), with
-estimated wire loads and junction areas. No layout exists yet, so no figure is from an extracted
-netlist. The rows that are not met or not built yet are listed, with their reasons, in
-`signoff/pending`.
+The power bench reads 86.5 nA at tt: bias 15.4 nA, the regulators 27.9 and 22.3 nA with their rings,
+the level shifters 12.5 and 8.5 nA, and the clock buffers 3.0 nA apart; with en low the macro draws
+12.6 nA. The OTA tail nodes sit at 293 mV (tt), 285 mV (ss) and 294 mV (ff), which is the tail
+headroom, and the pass gates at 0.91 and 0.92 V at tt (stability bench). The alpha sweep at tt is in
+`doc/alpha_sweep.rst`: the flattest code is 3 of 0 to 7, with Vb at 331 mV at 0 C and 278 mV at 70 C.
+The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Getting started
 
@@ -57,7 +60,7 @@ On a fresh machine, two commands cover the common cases:
 
 `bash .ci/run` runs what CI runs: it installs missing Debian packages, builds everything from
 source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
-`N passed, N failed` last. A whole CI run takes about an hour of wall time on 8 cores, over the 30-minute aim, because the SG13G2 transistor benches need tight simulator tolerances. The figure comes from the runs of this revision, whose whole run on a clean clone had not ended when this was written.
+`N passed, N failed` last. @CI_TIME@
 
 `make help` lists every target.
 
