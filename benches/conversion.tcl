@@ -72,7 +72,9 @@ foreach entry $running {
 set codes {}
 foreach temperature {0 70} {
     set text [kadrix::read_text [file join $folder conversion_${temperature}c.log]]
-    if {[regexp -nocase {timestep too small|simulation interrupted} $text]} {
+    # The run is meant to be interrupted by its stop condition, and by nothing else
+    if {[regexp -nocase {timestep too small} $text]
+        || ([regexp -nocase {simulation interrupted} $text] && ![regexp {condition met: stop} $text])} {
         error "ngspice stopped early at $temperature C"
     }
     if {![regexp -line {^result code (\d+)$} $text -> code] || ![regexp -line {^result done_us ([0-9.eE+-]+)$} $text -> done_us]} {
