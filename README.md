@@ -21,21 +21,19 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from `signoff run signoff/kadrix.toml` on a clean clone of this revision
-(`.ci/run`), on the schematic view with estimated wire loads and junction areas, except the tt
-conversion codes, which come from `signoff sim signoff/kadrix.toml conversion --corner tt`. A cell
-marked "running" had not come in when this table was written; read it from `signoff run`. No layout
-exists yet, so no figure is from an extracted netlist.
+The figures below come from `signoff run signoff/kadrix.toml` on a clean clone (`.ci/run`, 3553 s
+of wall time on 8 cores), on the schematic view with estimated wire loads and junction areas. No
+layout exists yet, so no figure is from an extracted netlist.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| fref_drift | at most 5 % | 2.49 % (code 3) | 2.00 % (code 3) | running | trim |
-| sensitivity | at least 0.3 %/K | 0.570 %/K | 0.671 %/K | running | sensitivity |
+| fref_drift | at most 5 % | 2.49 % (code 3) | 2.00 % (code 3) | 2.31 % | trim |
+| sensitivity | at least 0.3 %/K | 0.570 %/K | 0.671 %/K | 0.457 %/K | sensitivity |
 | power | at most 200 nW | 103.8 nW | | | power |
 | settle | at most 500 us | | 218.8 us | | settle |
 | pm_ref | at least 45 deg | 75.0 deg | 76.1 deg | 73.7 deg | stability |
 | pm_sen | at least 45 deg | 73.7 deg | 76.4 deg | 71.0 deg | stability |
-| conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 LSB | running | running | conversion |
+| conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 LSB | rise 9 LSB, code 25 at 70 C | rise 11 LSB, code 39 at 70 C | conversion |
 | supply_sensitivity (stretch) | at most 0.5 C | 0.14 C | 0.24 C | 0.42 C | supply |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
 
@@ -62,7 +60,7 @@ On a fresh machine, two commands cover the common cases:
 
 `bash .ci/run` runs what CI runs: it installs missing Debian packages, builds everything from
 source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
-`N passed, N failed` last. A whole CI run takes over an hour on 8 cores, above the 30-minute
+`N passed, N failed` last. A whole CI run takes about an hour on 8 cores (3553 s), above the 30-minute
 aim: each of about fifty whole-circuit transients costs some 500 time points a ring period at the
 tight tolerances that the SG13G2 level shifters need, and the code searches at ff take about
 50 minutes of wall time while sharing the cores (`doc/failures.rst`).
