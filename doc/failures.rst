@@ -71,6 +71,16 @@ that was kept. Figures name the run that showed them.
      - The waveform reader appended each sample by rebuilding its column list, which is quadratic
        in the 150,000 samples of a search transient.
      - The reader appends to one list a column; the same file now reads in 1.5 s.
+   * - The conversion never raised done in CI, and ran on to its 6 ms end (conversion bench, all
+       three corners).
+     - ngspice ran in the project root, so d_cosim could not open ``./kadrix_ctrl.vvp`` and the
+       logic had no inputs or outputs. Once fixed, the bench read the interruption by its own
+       ``stop when`` as an early stop.
+     - The bench starts ngspice inside its run folder, and fails only on an interruption without
+       the stop condition. The tt run then gave codes 21 and 31 (``signoff sim``, conversion, tt).
+   * - The stability bench stopped with "timestep too small" at ff, 253 us into its ring run.
+     - That run relaxed reltol to 1e-3 for speed, which the whole circuit does not tolerate.
+     - The ring run keeps the configuration's tolerances (73.7 and 71.0 deg at ff, CI run).
    * - A restart early in a window could leave the sensor domain counting on from the abandoned
        window, two counts high at f_ref/f_sen = 4.
      - The old window fell before its return had read high, so the sensor synchroniser never saw

@@ -6,8 +6,11 @@ namespace eval kadrix {
 
     # Search timing: the first code also covers start-up from en. The rings
     # run within 0.01 % of their final frequency 280 us after a start from
-    # zero, and within 0.1 % 60 us after a code step (ss and tt, 0 C). The
-    # window holds two periods of the slowest code (24 us at ss, 0 C).
+    # zero, and within 0.1 % 60 us after a code step (ss and tt, 0 C, code 0
+    # to 1). Each reading starts 45 us after its step, where the first period
+    # is still up to 0.2 % off; the readings only pick the code, and the
+    # fixed runs give fref_drift. The window holds two periods of the slowest
+    # code (24 us at ss, 0 C).
     variable search_first_us 280
     variable search_hold_us 120
     variable search_window_us 75
