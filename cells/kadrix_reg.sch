@@ -76,46 +76,46 @@ C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C5 model=cparasitic C=10f spicepre
 * wire estimate}
 C {lab_pin.sym} 800 570 0 0 {name=l37 lab=va}
 C {lab_pin.sym} 800 630 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1 w=0.7u l=634.58u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* divider top, every length is L*(1/alpha(k-1) - 1/alpha(k)) with L = 9700 um (20 MOhm) and alpha(k) = 1.07 + 0.02*k, here 1 - 1/1.07}
-C {lab_pin.sym} 0 770 0 0 {name=l39 lab=va}
-C {lab_pin.sym} 0 830 0 0 {name=l40 lab=tap0}
-C {sg13g2_pr/rhigh.sym} 200 800 0 0 {name=R2 w=0.7u l=166.34u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 1/1.07 - 1/1.09}
-C {lab_pin.sym} 200 770 0 0 {name=l41 lab=tap0}
-C {lab_pin.sym} 200 830 0 0 {name=l42 lab=tap1}
-C {sg13g2_pr/rhigh.sym} 400 800 0 0 {name=R3 w=0.7u l=160.34u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 1/1.09 - 1/1.11}
-C {lab_pin.sym} 400 770 0 0 {name=l43 lab=tap1}
-C {lab_pin.sym} 400 830 0 0 {name=l44 lab=tap2}
-C {sg13g2_pr/rhigh.sym} 600 800 0 0 {name=R4 w=0.7u l=154.67u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 1/1.11 - 1/1.13}
-C {lab_pin.sym} 600 770 0 0 {name=l45 lab=tap2}
-C {lab_pin.sym} 600 830 0 0 {name=l46 lab=tap3}
-C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=R5 w=0.7u l=149.29u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 1/1.13 - 1/1.15}
-C {lab_pin.sym} 800 770 0 0 {name=l47 lab=tap3}
-C {lab_pin.sym} 800 830 0 0 {name=l48 lab=tap4}
-C {sg13g2_pr/rhigh.sym} 1000 800 0 0 {name=R6 w=0.7u l=144.18u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 1/1.15 - 1/1.17}
-C {lab_pin.sym} 1000 770 0 0 {name=l49 lab=tap4}
-C {lab_pin.sym} 1000 830 0 0 {name=l50 lab=tap5}
-C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=R7 w=0.7u l=139.34u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 1/1.17 - 1/1.19}
-C {lab_pin.sym} 1200 770 0 0 {name=l51 lab=tap5}
-C {lab_pin.sym} 1200 830 0 0 {name=l52 lab=tap6}
-C {sg13g2_pr/rhigh.sym} 1400 800 0 0 {name=R8 w=0.7u l=134.73u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 1/1.19 - 1/1.21}
-C {lab_pin.sym} 1400 770 0 0 {name=l53 lab=tap6}
-C {lab_pin.sym} 1400 830 0 0 {name=l54 lab=tap7}
-C {sg13g2_pr/rhigh.sym} 1600 800 0 0 {name=R9 w=0.7u l=8016.53u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* divider bottom, 1/1.21}
-C {lab_pin.sym} 1600 770 0 0 {name=l55 lab=tap7}
-C {lab_pin.sym} 1600 830 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/rhigh.sym} 1000 600 0 0 {name=R10 w=0.7u l=1000u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* Miller zero nulling, 2 MOhm is above 1/gm of M6 at the lightest load, so the zero lies in the left half-plane}
-C {lab_pin.sym} 1000 570 0 0 {name=l89 lab=pass_gate}
-C {lab_pin.sym} 1000 630 0 0 {name=l90 lab=miller}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1[20:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* divider top, 21 of 324 units of 0.7 um x 30 um (19 MOhm); a tap with n units above it gives alpha = 324/(324 - n), rounded to within 0.0012 of 1.07 + 0.02*k}
+C {lab_pin.sym} 0 770 0 0 {name=l39 lab=va,r1n[19:0]}
+C {lab_pin.sym} 0 830 0 0 {name=l40 lab=r1n[19:0],tap0}
+C {sg13g2_pr/rhigh.sym} 200 800 0 0 {name=R2[5:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 27 units above, alpha 1.0909}
+C {lab_pin.sym} 200 770 0 0 {name=l41 lab=tap0,r2n[4:0]}
+C {lab_pin.sym} 200 830 0 0 {name=l42 lab=r2n[4:0],tap1}
+C {sg13g2_pr/rhigh.sym} 400 800 0 0 {name=R3[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 32 units above, alpha 1.1096}
+C {lab_pin.sym} 400 770 0 0 {name=l43 lab=tap1,r3n[3:0]}
+C {lab_pin.sym} 400 830 0 0 {name=l44 lab=r3n[3:0],tap2}
+C {sg13g2_pr/rhigh.sym} 600 800 0 0 {name=R4[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 37 units above, alpha 1.1289}
+C {lab_pin.sym} 600 770 0 0 {name=l45 lab=tap2,r4n[3:0]}
+C {lab_pin.sym} 600 830 0 0 {name=l46 lab=r4n[3:0],tap3}
+C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=R5[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 42 units above, alpha 1.1489}
+C {lab_pin.sym} 800 770 0 0 {name=l47 lab=tap3,r5n[3:0]}
+C {lab_pin.sym} 800 830 0 0 {name=l48 lab=r5n[3:0],tap4}
+C {sg13g2_pr/rhigh.sym} 1000 800 0 0 {name=R6[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 47 units above, alpha 1.1697}
+C {lab_pin.sym} 1000 770 0 0 {name=l49 lab=tap4,r6n[3:0]}
+C {lab_pin.sym} 1000 830 0 0 {name=l50 lab=r6n[3:0],tap5}
+C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=R7[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 52 units above, alpha 1.1912}
+C {lab_pin.sym} 1200 770 0 0 {name=l51 lab=tap5,r7n[3:0]}
+C {lab_pin.sym} 1200 830 0 0 {name=l52 lab=r7n[3:0],tap6}
+C {sg13g2_pr/rhigh.sym} 1400 800 0 0 {name=R8[3:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 56 units above, alpha 1.2090}
+C {lab_pin.sym} 1400 770 0 0 {name=l53 lab=tap6,r8n[2:0]}
+C {lab_pin.sym} 1400 830 0 0 {name=l54 lab=r8n[2:0],tap7}
+C {sg13g2_pr/rhigh.sym} 1600 800 0 0 {name=R9[267:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* divider bottom, 268 units}
+C {lab_pin.sym} 1600 770 0 0 {name=l55 lab=tap7,r9n[266:0]}
+C {lab_pin.sym} 1600 830 0 0 {name=l56 lab=r9n[266:0],vss}
+C {sg13g2_pr/rhigh.sym} 1000 600 0 0 {name=R10[32:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* Miller zero nulling, 33 units (1.9 MOhm) is above 1/gm of M6 at the lightest load, so the zero lies in the left half-plane}
+C {lab_pin.sym} 1000 570 0 0 {name=l89 lab=pass_gate,r10n[31:0]}
+C {lab_pin.sym} 1000 630 0 0 {name=l90 lab=r10n[31:0],miller}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M12 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * select inverters are static, sized for leakage alone}
 C {lab_pin.sym} 20 970 0 1 {name=l57 lab=vdd}
