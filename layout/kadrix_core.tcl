@@ -1,0 +1,651 @@
+# KADRIX core layout
+
+set kit sg13g2
+set pitch 0.6
+set grid 0.005
+
+proc snap {v} { expr {round($v / $::grid) * $::grid} }
+
+proc rect {layer x1 y1 x2 y2} {
+    set a [snap [expr {min($x1, $x2)}]]; set b [snap [expr {min($y1, $y2)}]]
+    set c [snap [expr {max($x1, $x2)}]]; set d [snap [expr {max($y1, $y2)}]]
+    box values ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+
+# Square of side 2*h centred on a point
+proc pad {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+
+proc via {n x y} {
+    pad via$n $x $y 0.1
+    pad metal$n $x $y 0.15
+    pad metal[expr {$n + 1}] $x $y 0.15
+}
+
+# Vertical wire of half width h
+proc vwire {layer x y1 y2 {h 0.1}} { rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
+proc hwire {layer y x1 x2 {h 0.15}} { rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
+
+# Measure each device shape once in a scratch cell
+proc measure {type w l} {
+    set key "$type $w $l"
+    if {[info exists ::shape($key)]} { return $::shape($key) }
+    load scratch
+    box values 0um 0um 0um 0um
+    magic::gencell sg13g2::$type probe w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 topc 1 botc 0
+    select cell probe
+    set bb [box values]
+    set info [list width [lindex $bb 2] height [lindex $bb 3]]
+    foreach terminal {D G S} {
+        findlabel probe/$terminal
+        set b [box values]
+        lappend info ${terminal}x [lindex $b 0] ${terminal}y [lindex $b 1]
+    }
+    select cell probe
+    delete
+    load kadrix_core
+    set ::shape($key) $info
+    return $info
+}
+
+# Net names of each block instance
+proc net {block local} {
+    if {[dict exists $::ports($block) $local]} { return [dict get $::ports($block) $local] }
+    return "$block.$local"
+}
+set ports(bias) {vdd vdd vss vss en en ibias ibias vb vb nbias nbias}
+set ports(ref) {vdd vdd vss vss en en vb vb nbias nbias trim0 trim0 trim1 trim1 trim2 trim2 unity vss va va_ref}
+set ports(sen) {vdd vdd vss vss en en vb vb nbias nbias trim0 vss trim1 vss trim2 vss unity vdd va va_sen}
+set ports(ring_ref) {va va_ref vss vss out osc_ref}
+set ports(ring_sen) {va va_sen vss vss out osc_sen}
+
+# Devices, listed from the centre outward: type w l inner outer gate
+set reg_nmos {
+    n 1 4 vss tail nbias
+    n 5 2 mirror tail feedback
+    n 5 2 tail pass_gate vb
+    n 5 2 pass_gate tail vb
+    n 5 2 tail mirror feedback
+    n 0.15 0.13 trim0_n vss trim0
+    n 0.15 0.13 vss trim1_n trim1
+    n 0.15 0.13 trim2_n vss trim2
+    n 0.15 0.13 vss unity_n unity
+    n 0.15 0.13 tap0 pair0 trim0_n
+    n 0.15 0.13 pair0 tap1 trim0
+    n 0.15 0.13 tap2 pair1 trim0_n
+    n 0.15 0.13 pair1 tap3 trim0
+    n 0.15 0.13 tap4 pair2 trim0_n
+    n 0.15 0.13 pair2 tap5 trim0
+    n 0.15 0.13 tap6 pair3 trim0_n
+    n 0.15 0.13 pair3 tap7 trim0
+    n 0.15 0.13 pair0 half0 trim1_n
+    n 0.15 0.13 half0 pair1 trim1
+    n 0.15 0.13 pair2 half1 trim1_n
+    n 0.15 0.13 half1 pair3 trim1
+    n 0.15 0.13 half0 tap trim2_n
+    n 0.15 0.13 tap half1 trim2
+    n 0.15 0.13 tap feedback unity_n
+    n 0.15 0.13 feedback va unity
+}
+set reg_pmos {
+    p 1 4 mirror vdd mirror
+    p 1 4 vdd pass_gate mirror
+    p 0.15 8 pass_gate vdd en
+    p 2.5 2 vdd va pass_gate
+    p 0.15 1 trim0_n vdd trim0
+    p 0.15 1 vdd trim1_n trim1
+    p 0.15 1 trim2_n vdd trim2
+    p 0.15 1 vdd unity_n unity
+    p 0.15 0.13 tap0 pair0 trim0
+    p 0.15 0.13 pair0 tap1 trim0_n
+    p 0.15 0.13 tap2 pair1 trim0
+    p 0.15 0.13 pair1 tap3 trim0_n
+    p 0.15 0.13 tap4 pair2 trim0
+    p 0.15 0.13 pair2 tap5 trim0_n
+    p 0.15 0.13 tap6 pair3 trim0
+    p 0.15 0.13 pair3 tap7 trim0_n
+    p 0.15 0.13 pair0 half0 trim1
+    p 0.15 0.13 half0 pair1 trim1_n
+    p 0.15 0.13 pair2 half1 trim1
+    p 0.15 0.13 half1 pair3 trim1_n
+    p 0.15 0.13 half0 tap trim2
+    p 0.15 0.13 tap half1 trim2_n
+    p 0.15 0.13 tap feedback unity
+    p 0.15 0.13 feedback va unity_n
+}
+# Bias devices from left to right: type w l left right gate
+set bias_nmos {
+    n 0.15 0.13 vb vss en_b
+    n 0.15 0.13 vss nbias en_b
+    n 1 4 nbias vss nbias
+    n 0.15 0.13 vss en_b en
+}
+set bias_pmos {
+    p 1 4 ibias vdd ibias
+    p 1 4 vdd mirror_vb ibias
+    p 0.3 0.13 mirror_vb vb en_b
+    p 0.3 0.13 nbias mirror_nbias en_b
+    p 1 4 mirror_nbias vdd ibias
+    p 0.3 0.13 vdd en_b en
+}
+set bias_diode {
+    p 0.5 5 vb vss vss
+}
+
+# One inverter of a ring: three series devices, from the rail outward
+proc inverter {type in out stage} {
+    if {$type eq "p"} { set rail va; set w 0.15; set l 0.8; set mid {p1 p2} } else { set rail vss; set w 0.15; set l 0.2; set mid {n1 n2} }
+    if {$stage eq "dummy"} { set in $rail; set out $rail; set a $rail; set b $rail } else { set a ${stage}_[lindex $mid 0]; set b ${stage}_[lindex $mid 1] }
+    return [list $type $w $l $rail $a $in $type $w $l $a $b $in $type $w $l $b $out $in]
+}
+proc ring {type} {
+    set devices [inverter $type x x dummy]
+    set stages {stage1 stage2 stage3 stage4 out}
+    set in out
+    foreach stage $stages {
+        lappend devices {*}[inverter $type $in $stage $stage]
+        set in $stage
+    }
+    lappend devices {*}[inverter $type x x dummy]
+    return $devices
+}
+
+# Place a segment of devices on one well, from x0 in direction dir
+proc segment {row block bulk devices x0 dir} {
+    set x $x0
+    set placed {}
+    foreach {type w l inner outer gate} $devices {
+        set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set info [measure $model $w $l]
+        set width [dict get $info width]
+        if {$dir > 0} {
+            set left $x; set x [expr {$x + $width + $::gap}]
+            set nets [list [net $block $inner] [net $block $outer]]
+        } else {
+            set left [expr {$x - $width}]; set x [expr {$left - $::gap}]
+            set nets [list [net $block $outer] [net $block $inner]]
+        }
+        lappend placed [list $model $w $l [snap $left] {*}$nets [net $block $gate]]
+    }
+    set placed [lsort -real -index 3 $placed]
+    lappend ::segments($row) [list [net $block $bulk] $placed]
+    return [expr {abs($x - $x0) - $::gap}]
+}
+
+# Width of a device list
+proc span {devices} {
+    set total 0
+    foreach {type w l inner outer gate} $devices {
+        set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set total [expr {$total + [dict get [measure $model $w $l] width] + $::gap}]
+    }
+    return [expr {$total - $::gap}]
+}
+
+set gap 0.4
+set well_gap 3.0
+load kadrix_core
+
+# Plan the transistor rows
+foreach row {nmos pmos ring_nmos ring_pmos} { set segments($row) {} }
+set bias_n [span $bias_nmos]
+segment nmos bias vss $bias_nmos [expr {-$bias_n / 2}] 1
+set bias_p [span $bias_pmos]
+set bias_d [span $bias_diode]
+set bias_left [expr {-($bias_p + $well_gap + $bias_d) / 2}]
+segment pmos bias vdd $bias_pmos $bias_left 1
+segment pmos bias vb $bias_diode [expr {$bias_left + $bias_p + $well_gap}] 1
+set edge_n [expr {$bias_n / 2 + $well_gap}]
+set edge_p [expr {($bias_p + $well_gap + $bias_d) / 2 + $well_gap}]
+segment nmos ref vss $reg_nmos [expr {-$edge_n}] -1
+segment nmos sen vss $reg_nmos $edge_n 1
+segment pmos ref vdd $reg_pmos [expr {-$edge_p}] -1
+segment pmos sen vdd $reg_pmos $edge_p 1
+set ring_p [ring p]
+set ring_n [ring n]
+set ring_width [expr {max([span $ring_p], [span $ring_n])}]
+foreach block {ring_ref ring_sen} side {-1 1} {
+    set left [expr {$side < 0 ? -$well_gap / 2 - $ring_width : $well_gap / 2}]
+    segment ring_pmos $block va $ring_p $left 1
+    segment ring_nmos $block vss $ring_n $left 1
+}
+
+# Collect row terminals: channel, side, layer, net, x, row, y offset from the row base
+set terminals {}
+set straps {}
+set row_below {nmos F pmos P ring_nmos G ring_pmos R}
+set row_above {nmos P pmos G ring_nmos R ring_pmos T}
+foreach row {nmos pmos ring_nmos ring_pmos} {
+    foreach seg $segments($row) {
+        lassign $seg bulk devices
+        set first [lindex $devices 0 3]
+        lappend terminals [list [dict get $row_below $row] above metal2 $bulk [expr {$first - 0.6}] $row strip]
+        set previous {}
+        foreach device $devices {
+            lassign $device model w l left lnet rnet gnet
+            set info [measure $model $w $l]
+            set lx [expr {$left + [dict get $info Dx]}]
+            set rx [expr {$left + [dict get $info Sx]}]
+            set gx [expr {$left + [dict get $info Gx]}]
+            lappend terminals [list [dict get $row_below $row] above metal2 $lnet $lx $row ds]
+            lappend terminals [list [dict get $row_below $row] above metal2 $rnet $rx $row ds]
+            lappend terminals [list [dict get $row_above $row] below metal2 $gnet $gx $row [list gate [dict get $info Gy]]]
+            if {$previous ne "" && [lindex $previous 1] eq $lnet} {
+                lappend straps [list $row [lindex $previous 0] $lx $lnet]
+            }
+            set previous [list $rx $rnet]
+        }
+    }
+}
+
+# Measure the resistor unit: column pitch, first column, pad heights
+proc measure_res {} {
+    load scratch
+    box values 0um 0um 0um 0um
+    magic::gencell sg13g2::rhigh probe w 0.7 l 30 nx 2 snake 0 bar 0 guard 1
+    set fixed [cellname property [instance list celldef probe] FIXED_BBOX]
+    foreach label {R1_0 R1_1 R2_0} {
+        findlabel probe/$label
+        set b [box values]
+        set at($label) [list [lindex $b 0] [lindex $b 1]]
+    }
+    select cell probe
+    delete
+    load kadrix_core
+    set width [expr {[lindex $fixed 2] - [lindex $fixed 0]}]
+    set height [expr {[lindex $fixed 3] - [lindex $fixed 1]}]
+    set cp [expr {[lindex $at(R1_1) 0] - [lindex $at(R1_0) 0]}]
+    # Labels sit on the poly contact, 0.04 um nearer the end than the via
+    return [list width2 $width height $height cp $cp first [lindex $at(R1_0) 0] \
+        top [expr {[lindex $at(R1_0) 1] - 0.04}] bottom [expr {[lindex $at(R2_0) 1] + 0.04}]]
+}
+
+set res [measure_res]
+set cp [dict get $res cp]
+set unit_h [dict get $res height]
+set field_cols 162
+set per_row 81
+set row_pitch [expr {$unit_h + 2.0}]
+proc res_width {nx} { expr {[dict get $::res width2] + ($nx - 2) * $::cp} }
+set field_left [snap [expr {-[res_width $field_cols] / 2}]]
+proc col_x {col} { expr {$::field_left + [dict get $::res first] + $col * $::cp} }
+# Field rows from the top: the two Miller zero resistors, then the dividers
+proc row_base {r} { expr {(4 - $r) * $::row_pitch} }
+set field_top [expr {[row_base 0] + $unit_h}]
+set zero_offset 2
+
+# Strings: a list of units (row, column), and the nets between them
+proc divider {lane} {
+    set units {}
+    for {set j 0} {$j < 324} {incr j} {
+        set i [expr {$j / $::per_row}]; set k [expr {$j % $::per_row}]
+        set col [expr {($i % 2 == 0 ? 2 * $k : 2 * ($::per_row - 1 - $k)) + $lane}]
+        lappend units [list [expr {$i + 1}] $col $k]
+    }
+    return $units
+}
+proc zero {lane} {
+    set units {}
+    for {set j 0} {$j < 33} {incr j} { lappend units [list 0 [expr {$::zero_offset + 2 * $j + $lane}] $j] }
+    return $units
+}
+set taps {21 tap0 27 tap1 32 tap2 37 tap3 42 tap4 47 tap5 52 tap6 56 tap7}
+
+# Pad level of a unit end; the sensor lane sits 0.7 um further out
+proc level {row col end} {
+    set base [row_base $row]
+    set lane [expr {$col % 2}]
+    if {$end eq "top"} {
+        return [expr {$base + [dict get $::res top] + 0.7 * $lane}]
+    }
+    return [expr {$base + [dict get $::res bottom] - 0.7 * $lane}]
+}
+
+# Plan one string: jumpers, row links, end stubs and tap stubs
+proc plan_string {units block first last taps} {
+    set n [llength $units]
+    for {set j 0} {$j <= $n} {incr j} {
+        if {$j == 0} {
+            lassign [lindex $units 0] row col k
+            lappend ::field_ends [list $row $col top [net $block $first]]
+            continue
+        }
+        if {$j == $n} {
+            lassign [lindex $units end] row col k
+            lappend ::field_ends [list $row $col [expr {$k % 2 == 0 ? "bottom" : "top"}] [net $block $last]]
+            continue
+        }
+        lassign [lindex $units [expr {$j - 1}]] row1 col1 k1
+        lassign [lindex $units $j] row2 col2 k2
+        if {$row1 != $row2} {
+            lappend ::field_links [list $row1 $row2 $col1]
+            continue
+        }
+        set end [expr {$k1 % 2 == 0 ? "bottom" : "top"}]
+        set y [level $row1 $col1 $end]
+        lappend ::field_jumpers [list $row1 $col1 $col2 $end $y]
+        if {[dict exists $taps $j]} {
+            set x [expr {([col_x $col1] + [col_x $col2]) / 2}]
+            lappend ::terminals [list F below metal4 [net $block [dict get $taps $j]] $x field $y]
+        }
+    }
+}
+set field_ends {}
+set field_links {}
+set field_jumpers {}
+foreach block {ref sen} lane {0 1} {
+    plan_string [divider $lane] $block va vss $taps
+    plan_string [zero $lane] $block pass_gate miller {}
+}
+foreach end $field_ends {
+    lassign $end row col side netname
+    if {$netname eq "vss"} continue
+    lappend terminals [list F below metal4 $netname [col_x $col] field [level $row $col $side]]
+}
+set strip_x $field_left
+lappend terminals [list F below metal2 vss $strip_x field [expr {[row_base 1] + $unit_h / 2}]]
+
+# Plan the capacitors: centre, size, top net, bottom net
+set caps {}
+set big 25.8
+set cap_y [expr {[row_base 2] + $unit_h / 2}]
+foreach cx {-58 -29 0 29 58} top {ref.miller va_ref vb va_sen sen.miller} bottom {va_ref vss vss vss va_sen} {
+    lappend caps [list $cx $cap_y $big $top $bottom F]
+}
+set small 3.3
+foreach block {ring_ref ring_sen} side {-1 1} {
+    set left [expr {$side < 0 ? -$well_gap / 2 - $ring_width : $well_gap / 2}]
+    set index 0
+    foreach stage {stage1 stage2 stage3 stage4 out} {
+        lappend caps [list [expr {$left + 5 + 6.2 * $index}] ring $small [net $block $stage] vss T]
+        incr index
+    }
+}
+
+# Put a capacitor stub on a free column gap
+proc gap_x {x} { expr {[col_x [expr {round(($x - [col_x 0]) / $::cp - 0.5)}]] + $::cp / 2} }
+set cap_stubs {}
+foreach cap $caps {
+    lassign $cap cx cy size top bottom channel
+    if {$size > 10} {
+        set xi [gap_x [expr {$cx - 5}]]; set xt [gap_x [expr {$cx + 5}]]
+    } else {
+        set xi [snap [expr {$cx - 1.2}]]; set xt [snap [expr {$cx + 1.2}]]
+    }
+    lappend cap_stubs [list $xi $xt]
+    lappend terminals [list $channel below metal4 $top $xi cap [list [llength $cap_stubs] top]]
+    lappend terminals [list $channel below metal4 $bottom $xt cap [list [llength $cap_stubs] bottom]]
+}
+
+# Drop nets that only join two strapped neighbours
+foreach t $terminals { dict incr count [lindex $t 3] }
+set local {}
+foreach s $straps {
+    set n [lindex $s 3]
+    if {[dict get $count $n] == 2} { lappend local $n }
+}
+set routed {}
+foreach t $terminals {
+    if {[lindex $t 3] ni $local} { lappend routed $t }
+}
+
+# Give each net on more than one channel side a column near its terminals
+# Columns keep clear of the capacitor and field stubs, which also use Metal4.
+foreach t $routed {
+    lassign $t channel side layer n x
+    dict lappend sides $n "$channel$side"
+    dict lappend xs $n $x
+    if {$layer eq "metal4"} { lappend taken $x }
+}
+set columns {}
+foreach n [lsort [dict keys $sides]] {
+    if {[llength [lsort -unique [dict get $sides $n]]] < 2} continue
+    set xlist [lsort -real [dict get $xs $n]]
+    set want [expr {round([lindex $xlist [expr {[llength $xlist] / 2}]] / $pitch)}]
+    for {set step 0} {1} {incr step} {
+        set x [snap [expr {($want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)) * $pitch}]]
+        set free 1
+        foreach other $taken { if {abs($other - $x) < 0.65} { set free 0; break } }
+        if {$free} break
+    }
+    dict set columns $n $x
+    lappend taken $x
+}
+
+# Pack the nets of each channel side onto tracks, left edge first
+foreach t $routed {
+    lassign $t channel side layer n x
+    set key "$channel $side $n"
+    if {![info exists span_of($key)]} {
+        set span_of($key) [list $x $x]
+        if {[dict exists $columns $n]} { set c [dict get $columns $n]; set span_of($key) [list $c $c] }
+    }
+    lassign $span_of($key) a b
+    set span_of($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+foreach channel {F P G R T} {
+    foreach side {below above} {
+        set items {}
+        foreach key [array names span_of "$channel $side *"] { lappend items [list [lindex $key 2] {*}$span_of($key)] }
+        set ends {}
+        foreach item [lsort -real -index 1 $items] {
+            lassign $item n a b
+            set track -1
+            for {set i 0} {$i < [llength $ends]} {incr i} {
+                if {[lindex $ends $i] < $a - 1.0} { set track $i; break }
+            }
+            if {$track < 0} { set track [llength $ends]; lappend ends 0 }
+            lset ends $track $b
+            set track_of($channel,$side,$n) $track
+        }
+        set tracks($channel,$side) [llength $ends]
+    }
+}
+
+# Stack the channels and rows above the field
+proc channel_height {channel} {
+    expr {0.9 + 0.6 * ($::tracks($channel,below) + $::tracks($channel,above)) + 0.3}
+}
+proc row_height {row} {
+    set h 0
+    foreach seg $::segments($row) {
+        foreach device [lindex $seg 1] {
+            lassign $device model w l
+            set h [expr {max($h, [dict get [measure $model $w $l] height])}]
+        }
+    }
+    return $h
+}
+set y [expr {$field_top + 1.0}]
+foreach {channel row} {F nmos P pmos G ring_nmos R ring_pmos T {}} {
+    set channel_base($channel) $y
+    set y [expr {$y + [channel_height $channel]}]
+    if {$row eq ""} break
+    set row_base($row) [snap [expr {$y + 1.6}]]
+    set y [expr {$row_base($row) + [row_height $row] + 0.45}]
+}
+set core_top [expr {$y + 0.5}]
+proc track_y {channel side n} {
+    set t $::track_of($channel,$side,$n)
+    set y [expr {$::channel_base($channel) + 0.45 + 0.6 * $t}]
+    if {$side eq "above"} { set y [expr {$y + 0.6 * $::tracks($channel,below) + 0.3}] }
+    return [snap $y]
+}
+set ring_cap_y [expr {$channel_base(T) - 4.5}]
+
+# Draw the transistor rows, straps, taps and wells
+set index 0
+foreach row {nmos pmos ring_nmos ring_pmos} {
+    set y0 $row_base($row)
+    set yv [expr {$y0 - 0.35}]
+    foreach seg $segments($row) {
+        lassign $seg bulk devices
+        foreach device $devices {
+            lassign $device model w l left lnet rnet gnet
+            box values [format %.3fum $left] [format %.3fum $y0] [format %.3fum $left] [format %.3fum $y0]
+            magic::gencell sg13g2::$model m[incr index] w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 topc 1 botc 0
+            set info [measure $model $w $l]
+            foreach terminal {D S} {
+                set px [expr {$left + [dict get $info ${terminal}x]}]
+                rect metal1 [expr {$px - 0.15}] [expr {$yv - 0.15}] [expr {$px + 0.15}] [expr {$y0 + [dict get $info ${terminal}y]}]
+                via 1 $px $yv
+            }
+        }
+        set first [lindex $devices 0 3]
+        lassign [lindex $devices end] model w l left
+        set last [expr {$left + [dict get [measure $model $w $l] width]}]
+        set pmos [string match *pmos [lindex $devices 0 0]]
+        set diff [expr {$pmos ? "nsubdiff" : "psubdiff"}]
+        rect $diff [expr {$first - 0.9}] [expr {$y0 - 1.07}] [expr {$last + 0.3}] [expr {$y0 - 0.63}]
+        rect ${diff}cont [expr {$first - 0.8}] [expr {$y0 - 0.93}] [expr {$last + 0.2}] [expr {$y0 - 0.77}]
+        rect metal1 [expr {$first - 0.9}] [expr {$y0 - 1.0}] [expr {$last + 0.3}] [expr {$y0 - 0.7}]
+        via 1 [expr {$first - 0.6}] [expr {$y0 - 0.85}]
+        if {$pmos} {
+            rect nwell [expr {$first - 1.3}] [expr {$y0 - 1.4}] [expr {$last + 0.7}] [expr {$y0 + [row_height $row] + 0.35}]
+        }
+    }
+}
+foreach s $straps {
+    lassign $s row x1 x2
+    hwire metal2 [expr {$row_base($row) - 0.35}] $x1 $x2
+}
+
+# Place the capacitor stubs above each plate
+set cap_island {}
+foreach cap $caps {
+    lassign $cap cx cy size
+    if {$cy eq "ring"} { set cy $ring_cap_y }
+    lappend cap_island [snap [expr {$cy + $size / 2 + 0.6 + 1.2}]]
+}
+
+# Start height of a stub
+proc stub_start {t} {
+    lassign $t channel side layer n x where offset
+    if {$where eq "field"} { return $offset }
+    if {$where eq "cap"} { return [lindex $::cap_island [expr {[lindex $offset 0] - 1}]] }
+    set y0 $::row_base($where)
+    switch -- [lindex $offset 0] {
+        strip { return [expr {$y0 - 0.85}] }
+        ds { return [expr {$y0 - 0.35}] }
+        gate { return [expr {$y0 + [lindex $offset 1]}] }
+    }
+}
+
+# Draw stubs, tracks and columns
+foreach t $routed {
+    lassign $t channel side layer n x
+    set ty [track_y $channel $side $n]
+    set y1 [stub_start $t]
+    set h [expr {$layer eq "metal2" ? 0.1 : 0.15}]
+    if {$side eq "above"} { vwire $layer $x [expr {$ty - 0.15}] $y1 $h } else { vwire $layer $x $y1 [expr {$ty + 0.15}] $h }
+    via [expr {$layer eq "metal2" ? 2 : 3}] $x $ty
+    set key "$channel $side $n"
+    lassign $span_of($key) a b
+    set track_span($key) [list $ty $a $b]
+    dict lappend column_tracks $n $ty
+}
+foreach key [array names track_span] {
+    lassign $track_span($key) ty a b
+    hwire metal3 $ty [expr {$a - 0.15}] [expr {max($b, $a + 0.3) + 0.15}]
+}
+dict for {n cx} $columns {
+    set ys [lsort -real -unique [dict get $column_tracks $n]]
+    vwire metal4 $cx [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}] 0.15
+    foreach ty $ys { via 3 $cx $ty }
+}
+
+# Draw the resistor field
+for {set r 0} {$r < 5} {incr r} {
+    set nx [expr {$r == 0 ? 66 : $field_cols}]
+    set left [expr {$r == 0 ? $field_left + $zero_offset * $cp : $field_left}]
+    box values [format %.3fum $left] [format %.3fum [row_base $r]] [format %.3fum $left] [format %.3fum [row_base $r]]
+    magic::gencell sg13g2::rhigh field$r w 0.7 l 30 nx $nx snake 0 bar 0 guard 1
+    set mid [expr {[row_base $r] + $unit_h / 2}]
+    rect metal1 [expr {$left - 0.15}] [expr {$mid - 0.15}] [expr {$left + 0.15}] [expr {$mid + 0.15}]
+    via 1 $left $mid
+    if {$r == 0} { hwire metal2 $mid $strip_x $left }
+}
+vwire metal2 $strip_x [expr {[row_base 4] + $unit_h / 2}] [expr {[row_base 1] + $unit_h / 2}]
+
+# Bring a pad out to its lane level
+proc lane {row col end y} {
+    set pad [expr {[row_base $row] + [dict get $::res $end]}]
+    if {$y != $pad} { vwire metal2 [col_x $col] $pad $y 0.15 }
+}
+foreach jumper $field_jumpers {
+    lassign $jumper row col1 col2 end y
+    foreach col [list $col1 $col2] { lane $row $col $end $y; via 2 [col_x $col] $y }
+    hwire metal3 $y [expr {min([col_x $col1], [col_x $col2]) - 0.15}] [expr {max([col_x $col1], [col_x $col2]) + 0.15}]
+}
+foreach link $field_links {
+    lassign $link row1 row2 col
+    vwire metal2 [col_x $col] [expr {[row_base $row2] + [dict get $res top]}] [expr {[row_base $row1] + [dict get $res bottom]}] 0.15
+}
+foreach end $field_ends {
+    lassign $end row col side netname
+    set x [col_x $col]
+    if {$netname eq "vss"} {
+        set base [row_base $row]
+        vwire metal2 $x $base [expr {$base + [dict get $res bottom]}] 0.15
+        pad metal1 $x $base 0.15
+        via 1 $x $base
+        continue
+    }
+    set y [level $row $col $side]
+    lane $row $col $side $y
+    via 2 $x $y
+    pad metal3 $x $y 0.2
+    via 3 $x $y
+}
+foreach t $routed {
+    lassign $t channel side layer n x where offset
+    if {$where eq "field" && $layer eq "metal4" && [string match *tap* $n]} { via 3 $x $offset }
+}
+
+# Draw the capacitors with their top-plate and bottom-plate stubs
+foreach cap $caps stubs $cap_stubs yi $cap_island {
+    lassign $cap cx cy size
+    if {$cy eq "ring"} { set cy $ring_cap_y }
+    lassign $stubs xi xt
+    set half [expr {$size / 2 + 0.6}]
+    box values [format %.3fum [snap [expr {$cx - $half}]]] [format %.3fum [snap [expr {$cy - $half}]]] [format %.3fum [snap [expr {$cx - $half}]]] [format %.3fum [snap [expr {$cy - $half}]]]
+    magic::gencell sg13g2::cap_cmim cap[incr index] w $size l $size
+    rect metal6 [expr {$xi - 1.0}] $cy [expr {$xi + 1.0}] [expr {$yi + 1.0}]
+    pad metal5 $xi $yi 0.45
+    pad via5 $xi $yi 0.31
+    via 4 $xi $yi
+    rect metal5 [expr {$xt - 0.45}] [expr {$cy + $half - 0.3}] [expr {$xt + 0.45}] [expr {$yi + 0.45}]
+    via 4 $xt $yi
+}
+
+# Label the ports on their columns or tracks
+set port_index 0
+foreach name {vdd vss en ibias trim0 trim1 trim2 osc_ref osc_sen va_ref va_sen} {
+    if {[dict exists $columns $name]} {
+        set cx [dict get $columns $name]
+        set ys [lsort -real [dict get $column_tracks $name]]
+        set ty [lindex $ys end]
+        rect metal4 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
+        label $name c metal4
+    } else {
+        set key [lindex [array names track_span "* $name"] 0]
+        lassign $track_span($key) ty a b
+        rect metal3 $a [expr {$ty - 0.15}] [expr {$a + 0.3}] [expr {$ty + 0.15}]
+        label $name c metal3
+    }
+    select area label
+    port make [incr port_index]
+}
+
+# Label Vb for probes in the benches
+set ys [lsort -real [dict get $column_tracks vb]]
+set cx [dict get $columns vb]
+rect metal4 [expr {$cx - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$cx + 0.15}] [expr {[lindex $ys 0] + 0.15}]
+label vb c metal4
+
+# Write the GDS
+select top cell
+puts "kadrix_core: [llength $routed] stubs, [dict size $columns] columns, height [format %.2f $core_top] um"
+writeall force
+gds write kadrix_core_magic.gds
+quit -noprompt

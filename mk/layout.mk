@@ -1,0 +1,30 @@
+# kadrix_core layout, LVS schematic and picture
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_BUILD := build/layout
+
+.PHONY: layout layout-schematic layout-picture
+
+layout: $(LAYOUT_BUILD)/kadrix_core.gds layout-schematic
+
+# Draw the core in Magic, then add the rhigh layers that Magic leaves out
+# Magic reports script errors but still exits 0, so the log is checked.
+$(LAYOUT_BUILD)/kadrix_core.gds: layout/kadrix_core.tcl layout/rhigh_layers.py
+	@mkdir -p $(LAYOUT_BUILD)
+	rm -f $(LAYOUT_BUILD)/*.mag $(LAYOUT_BUILD)/kadrix_core_magic.gds $@
+	@echo "drawing kadrix_core in Magic, log in $(LAYOUT_BUILD)/magic.log"
+	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kadrix_core.tcl > magic.log 2>&1
+	@! grep -E "^Error|error while" $(LAYOUT_BUILD)/magic.log
+	@grep "^kadrix_core:" $(LAYOUT_BUILD)/magic.log
+	@test -s $(LAYOUT_BUILD)/kadrix_core_magic.gds
+	$(PYTHON_EXE) layout/rhigh_layers.py $(LAYOUT_BUILD)/kadrix_core_magic.gds $@
+
+# Write one LVS schematic with every subcircuit and the block lines inlined
+layout-schematic: $(LAYOUT_BUILD)/kadrix_core.spice
+
+$(LAYOUT_BUILD)/kadrix_core.spice: spice/kadrix_core.spice spice/kadrix_core_blocks.inc build/xschem/kadrix_bias.spice build/xschem/kadrix_reg.spice build/xschem/kadrix_ring.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	cat build/xschem/kadrix_bias.spice build/xschem/kadrix_reg.spice build/xschem/kadrix_ring.spice > $@.tmp
+	awk '/^\.include kadrix_core_blocks\.inc/ { while ((getline line < "spice/kadrix_core_blocks.inc") > 0) print line; next } { print }' spice/kadrix_core.spice >> $@.tmp
+	mv $@.tmp $@
