@@ -96,3 +96,18 @@ that was kept. Figures name the run that showed them.
    * - The first conversion bench ran both conversions at 27 C.
      - ``option temp`` was set before ``reset``, which reloads the deck's own temperature.
      - The bench resets first and then sets the temperature.
+   * - The first drawn core failed DRC with 709 EXTB.b errors (``signoff run`` on
+       ``signoff/kadrix_core.toml``, drc only).
+     - The rhigh layers added to Magic's GDS were grown 0.18 um around each segment, which left
+       0.12 um gaps between neighbouring segments, under the 0.31 um EXTBlock spacing.
+     - ``layout/rhigh_layers.py`` closes the gaps after growing, so each resistor row has one
+       EXTBlock and one nSD shape.
+   * - A rebuilt core failed DRC and LVS, with every port shorted to the substrate (``make layout``
+       run twice, then drc and lvs).
+     - The script's ``load kadrix_core`` read the .mag left by the previous build and drew the new
+       layout over it.
+     - ``make layout`` removes the .mag files in ``build/layout`` before Magic runs.
+   * - DRC found one Metal3 shape under the 0.144 um2 minimum area (drc of the core after the
+       columns moved next to their nets).
+     - A net whose channel terminal sat on its own column got a track of a single via.
+     - Every track is drawn at least 0.6 um long.

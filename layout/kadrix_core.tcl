@@ -265,7 +265,7 @@ set cp [dict get $res cp]
 set unit_h [dict get $res height]
 set field_cols 162
 set per_row 81
-set row_pitch [expr {$unit_h + 2.0}]
+set row_pitch [expr {$unit_h + 0.8}]
 proc res_width {nx} { expr {[dict get $::res width2] + ($nx - 2) * $::cp} }
 set field_left [snap [expr {-[res_width $field_cols] / 2}]]
 proc col_x {col} { expr {$::field_left + [dict get $::res first] + $col * $::cp} }

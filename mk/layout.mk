@@ -28,3 +28,11 @@ $(LAYOUT_BUILD)/kadrix_core.spice: spice/kadrix_core.spice spice/kadrix_core_blo
 	cat build/xschem/kadrix_bias.spice build/xschem/kadrix_reg.spice build/xschem/kadrix_ring.spice > $@.tmp
 	awk '/^\.include kadrix_core_blocks\.inc/ { while ((getline line < "spice/kadrix_core_blocks.inc") > 0) print line; next } { print }' spice/kadrix_core.spice >> $@.tmp
 	mv $@.tmp $@
+
+# Picture of the layout for the documents
+# It is drawn by KLayout's Python module with the kit's layer colours:
+#   $(PYTHON_EXE) layout/picture.py build/layout/kadrix_core.gds $(KLAYOUT_LAYERS) doc/kadrix_core_layout.png
+KLAYOUT_LAYERS := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+layout-picture: $(LAYOUT_BUILD)/kadrix_core.gds
+	$(PYTHON_EXE) layout/picture.py $< $(KLAYOUT_LAYERS) doc/kadrix_core_layout.png
