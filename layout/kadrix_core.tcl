@@ -1,9 +1,9 @@
 # KADRIX core layout
 
-set kit sg13g2
 set pitch 0.6
 set grid 0.005
 
+# Paint on the 5 nm grid
 proc snap {v} { expr {round($v / $::grid) * $::grid} }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -13,16 +13,17 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Square of side 2*h centred on a point
+# Paint a square pad
 proc pad {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 
+# Paint a via with its two metal pads
 proc via {n x y} {
     pad via$n $x $y 0.1
     pad metal$n $x $y 0.15
     pad metal[expr {$n + 1}] $x $y 0.15
 }
 
-# Vertical wire of half width h
+# Paint straight wires
 proc vwire {layer x y1 y2 {h 0.1}} { rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
 proc hwire {layer y x1 x2 {h 0.15}} { rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
 
@@ -48,7 +49,7 @@ proc measure {type w l} {
     return $info
 }
 
-# Net names of each block instance
+# Name the nets of each block instance
 proc net {block local} {
     if {[dict exists $::ports($block) $local]} { return [dict get $::ports($block) $local] }
     return "$block.$local"
@@ -59,7 +60,9 @@ set ports(sen) {vdd vdd vss vss en en vb vb nbias nbias trim0 vss trim1 vss trim
 set ports(ring_ref) {va va_ref vss vss out osc_ref}
 set ports(ring_sen) {va va_sen vss vss out osc_sen}
 
-# Devices, listed from the centre outward: type w l inner outer gate
+# List the regulator devices from the centre outward
+# Each is type, w, l, inner pad, outer pad and gate. The input pair M1, M2 is
+# split in halves in the order M1 M2 M2 M1.
 set reg_nmos {
     n 1 4 vss tail nbias
     n 5 2 mirror tail feedback
@@ -113,7 +116,7 @@ set reg_pmos {
     p 0.15 0.13 tap feedback unity
     p 0.15 0.13 feedback va unity_n
 }
-# Bias devices from left to right: type w l left right gate
+# List the bias devices from left to right
 set bias_nmos {
     n 0.15 0.13 vb vss en_b
     n 0.15 0.13 vss nbias en_b
@@ -132,12 +135,13 @@ set bias_diode {
     p 0.5 5 vb vss vss
 }
 
-# One inverter of a ring: three series devices, from the rail outward
+# List one ring inverter, three series devices from the rail outward
 proc inverter {type in out stage} {
     if {$type eq "p"} { set rail va; set w 0.15; set l 0.8; set mid {p1 p2} } else { set rail vss; set w 0.15; set l 0.2; set mid {n1 n2} }
     if {$stage eq "dummy"} { set in $rail; set out $rail; set a $rail; set b $rail } else { set a ${stage}_[lindex $mid 0]; set b ${stage}_[lindex $mid 1] }
     return [list $type $w $l $rail $a $in $type $w $l $a $b $in $type $w $l $b $out $in]
 }
+# List a ring row with a dummy inverter at each end, every dummy terminal on the rail
 proc ring {type} {
     set devices [inverter $type x x dummy]
     set stages {stage1 stage2 stage3 stage4 out}
@@ -150,7 +154,7 @@ proc ring {type} {
     return $devices
 }
 
-# Place a segment of devices on one well, from x0 in direction dir
+# Place a segment of devices on one well
 proc segment {row block bulk devices x0 dir} {
     set x $x0
     set placed {}
@@ -172,7 +176,7 @@ proc segment {row block bulk devices x0 dir} {
     return [expr {abs($x - $x0) - $::gap}]
 }
 
-# Width of a device list
+# Add up the width of a device list
 proc span {devices} {
     set total 0
     foreach {type w l inner outer gate} $devices {
@@ -187,6 +191,7 @@ set well_gap 3.0
 load kadrix_core
 
 # Plan the transistor rows
+puts "kadrix_core: planning rows"
 foreach row {nmos pmos ring_nmos ring_pmos} { set segments($row) {} }
 set bias_n [span $bias_nmos]
 segment nmos bias vss $bias_nmos [expr {-$bias_n / 2}] 1
@@ -210,7 +215,8 @@ foreach block {ring_ref ring_sen} side {-1 1} {
     segment ring_nmos $block vss $ring_n $left 1
 }
 
-# Collect row terminals: channel, side, layer, net, x, row, y offset from the row base
+# Collect the row terminals
+# Each is a channel, the side it comes from, a layer, a net, x, its row and its kind.
 set terminals {}
 set straps {}
 set row_below {nmos F pmos P ring_nmos G ring_pmos R}
@@ -238,7 +244,7 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
     }
 }
 
-# Measure the resistor unit: column pitch, first column, pad heights
+# Measure the resistor unit
 proc measure_res {} {
     load scratch
     box values 0um 0um 0um 0um
@@ -274,7 +280,7 @@ proc row_base {r} { expr {(4 - $r) * $::row_pitch} }
 set field_top [expr {[row_base 0] + $unit_h}]
 set zero_offset 2
 
-# Strings: a list of units (row, column), and the nets between them
+# List the units of each string by row and column
 proc divider {lane} {
     set units {}
     for {set j 0} {$j < 324} {incr j} {
@@ -291,7 +297,8 @@ proc zero {lane} {
 }
 set taps {21 tap0 27 tap1 32 tap2 37 tap3 42 tap4 47 tap5 52 tap6 56 tap7}
 
-# Pad level of a unit end; the sensor lane sits 0.7 um further out
+# Find the lane level of a unit end
+# The sensor lane sits 0.7 um beyond the pads, so its jumpers pass over the reference pads.
 proc level {row col end} {
     set base [row_base $row]
     set lane [expr {$col % 2}]
@@ -301,7 +308,7 @@ proc level {row col end} {
     return [expr {$base + [dict get $::res bottom] - 0.7 * $lane}]
 }
 
-# Plan one string: jumpers, row links, end stubs and tap stubs
+# Plan the jumpers, row links, ends and taps of one string
 proc plan_string {units block first last taps} {
     set n [llength $units]
     for {set j 0} {$j <= $n} {incr j} {
@@ -345,7 +352,7 @@ foreach end $field_ends {
 set strip_x $field_left
 lappend terminals [list F below metal2 vss $strip_x field [expr {[row_base 1] + $unit_h / 2}]]
 
-# Plan the capacitors: centre, size, top net, bottom net
+# Plan the capacitors
 set caps {}
 set big 25.8
 set cap_y [expr {[row_base 2] + $unit_h / 2}]
@@ -474,6 +481,7 @@ proc track_y {channel side n} {
 set ring_cap_y [expr {$channel_base(T) - 4.5}]
 
 # Draw the transistor rows, straps, taps and wells
+puts "kadrix_core: drawing rows"
 set index 0
 foreach row {nmos pmos ring_nmos ring_pmos} {
     set y0 $row_base($row)
@@ -518,7 +526,7 @@ foreach cap $caps {
     lappend cap_island [snap [expr {$cy + $size / 2 + 0.6 + 1.2}]]
 }
 
-# Start height of a stub
+# Find where a stub starts
 proc stub_start {t} {
     lassign $t channel side layer n x where offset
     if {$where eq "field"} { return $offset }
@@ -532,6 +540,7 @@ proc stub_start {t} {
 }
 
 # Draw stubs, tracks and columns
+puts "kadrix_core: drawing channels"
 foreach t $routed {
     lassign $t channel side layer n x
     set ty [track_y $channel $side $n]
@@ -555,6 +564,7 @@ dict for {n cx} $columns {
 }
 
 # Draw the resistor field
+puts "kadrix_core: drawing the resistor field"
 for {set r 0} {$r < 5} {incr r} {
     set nx [expr {$r == 0 ? 66 : $field_cols}]
     set left [expr {$r == 0 ? $field_left + $zero_offset * $cp : $field_left}]
