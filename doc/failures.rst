@@ -111,3 +111,17 @@ that was kept. Figures name the run that showed them.
        columns moved next to their nets).
      - A net whose channel terminal sat on its own column got a track of a single via.
      - Every track is drawn at least 0.6 um long.
+   * - The first core ratio bench read alpha_ref 1.83 and alpha_sen 1.76 at tt (``signoff sim``
+       of ``core_alpha`` on the schematic, Va and Vb averaged from 40 to 60 us, en rising with the
+       supply), and with the level shifters as ring loads it had not finished after 15 CPU-minutes.
+     - With en rising together with the supply, Va overshoots while the 5 nA tail current slews
+       each pass gate, and the rings run fast through that overshoot. Vb also charges its 1 pF from
+       the 5 nA bench current for about 100 us.
+     - en rises at 10 us, so each pass gate starts off, and the ratios are read from 250 to 300 us.
+       Each ring is loaded by the level shifter's input stage. The run takes about 1 minute on
+       the schematic and reads 1.1275 and 0.9994 at tt.
+   * - The same bench stopped at ss with "timestep too small" on ibias at 0.54 us (``signoff sim``
+       of ``core_alpha`` at ss, ``method=gear reltol=1e-4``).
+     - With en low during the supply ramp, the regulators and rings leave nodes that only leakage
+       holds.
+     - ``signoff/kadrix_core.toml`` uses the same tight tolerances as ``signoff/kadrix.toml``.

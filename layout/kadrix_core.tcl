@@ -419,10 +419,15 @@ foreach n [lsort [dict keys $sides]] {
     lappend taken $x
 }
 
+# Find the track pool of a terminal
+# Metal4 stubs from the field cross no Metal2 stub, so they share the upper
+# tracks of channel F with the transistor stubs from above.
+proc pool {channel side layer} { expr {$channel eq "F" && $layer eq "metal4" ? "above" : $side} }
+
 # Pack the nets of each channel side onto tracks, left edge first
 foreach t $routed {
     lassign $t channel side layer n x
-    set key "$channel $side $n"
+    set key "$channel [pool $channel $side $layer] $n"
     if {![info exists span_of($key)]} {
         set span_of($key) [list $x $x]
         if {[dict exists $columns $n]} { set c [dict get $columns $n]; set span_of($key) [list $c $c] }
@@ -543,12 +548,12 @@ proc stub_start {t} {
 puts "kadrix_core: drawing channels"
 foreach t $routed {
     lassign $t channel side layer n x
-    set ty [track_y $channel $side $n]
+    set ty [track_y $channel [pool $channel $side $layer] $n]
     set y1 [stub_start $t]
     set h [expr {$layer eq "metal2" ? 0.1 : 0.15}]
     if {$side eq "above"} { vwire $layer $x [expr {$ty - 0.15}] $y1 $h } else { vwire $layer $x $y1 [expr {$ty + 0.15}] $h }
     via [expr {$layer eq "metal2" ? 2 : 3}] $x $ty
-    set key "$channel $side $n"
+    set key "$channel [pool $channel $side $layer] $n"
     lassign $span_of($key) a b
     set track_span($key) [list $ty $a $b]
     dict lappend column_tracks $n $ty

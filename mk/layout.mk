@@ -36,3 +36,6 @@ KLAYOUT_LAYERS := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
 
 layout-picture: $(LAYOUT_BUILD)/kadrix_core.gds
 	$(PYTHON_EXE) layout/picture.py $< $(KLAYOUT_LAYERS) doc/kadrix_core_layout.png
+
+# Build the layout with everything else
+all: layout
