@@ -1,10 +1,6 @@
-# Add the rhigh marker layers
-# Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), which the kit's
-# rule decks need to find the device. Grow the body marker (128/0) by 0.18 um
-# onto both layers in every cell that holds a resistor body, and close the
-# 0.12 um gaps between neighbouring segments, which are below the 0.31 um
-# EXTBlock spacing.
+# rhigh layers for Magic's GDS
 import sys
+
 import klayout.db as db
 
 layout = db.Layout()
@@ -12,6 +8,12 @@ layout.read(sys.argv[1])
 body = layout.layer(128, 0)
 grow = int(round(0.18 / layout.dbu))
 close = int(round(0.2 / layout.dbu))
+
+# Add EXTBlock (111/0) and nSD (7/0) over every resistor body
+# Magic writes rhigh without them, and the kit's rule decks need both to find
+# the device. The body marker is grown by 0.18 um, and the 0.12 um gaps between
+# neighbouring segments are closed, since they are below the 0.31 um EXTBlock
+# spacing.
 for cell in layout.each_cell():
     region = db.Region(cell.shapes(body)).sized(grow).sized(close).sized(-close)
     if region.is_empty():
