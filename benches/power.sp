@@ -76,7 +76,33 @@ alterparam en_at=1
 reset
 tran 0.1u 150u 0 0.5u uic
 meas tran idle avg i(vdd) from=80u to=150u
+meas tran idle_bias avg xbias:vdd#branch from=80u to=150u
+meas tran idle_reg_ref avg xreg_ref:vdd#branch from=80u to=150u
+meas tran idle_reg_sen avg xreg_sen:vdd#branch from=80u to=150u
+meas tran idle_ring_ref avg xring_ref:va#branch from=80u to=150u
+meas tran idle_ring_sen avg xring_sen:va#branch from=80u to=150u
+meas tran idle_ls_ref avg xls_ref:vdd#branch from=80u to=150u
+meas tran idle_ls_sen avg xls_sen:vdd#branch from=80u to=150u
+meas tran idle_logic avg i(vddd) from=80u to=150u
 let i_idle_na = -idle*1e9
 echo "i_idle_na = $&i_idle_na"
+
+* Print each block's current with en low
+let i_idle_bias_na = idle_bias*1e9
+echo "i_idle_bias_na = $&i_idle_bias_na"
+let i_idle_reg_ref_na = idle_reg_ref*1e9
+echo "i_idle_reg_ref_na = $&i_idle_reg_ref_na"
+let i_idle_reg_sen_na = idle_reg_sen*1e9
+echo "i_idle_reg_sen_na = $&i_idle_reg_sen_na"
+let i_idle_ring_ref_na = idle_ring_ref*1e9
+echo "i_idle_ring_ref_na = $&i_idle_ring_ref_na"
+let i_idle_ring_sen_na = idle_ring_sen*1e9
+echo "i_idle_ring_sen_na = $&i_idle_ring_sen_na"
+let i_idle_ls_ref_na = idle_ls_ref*1e9
+echo "i_idle_ls_ref_na = $&i_idle_ls_ref_na"
+let i_idle_ls_sen_na = idle_ls_sen*1e9
+echo "i_idle_ls_sen_na = $&i_idle_ls_sen_na"
+let i_idle_clock_buffers_na = -idle_logic*1e9
+echo "i_idle_clock_buffers_na = $&i_idle_clock_buffers_na"
 .endc
 .end

@@ -76,46 +76,46 @@ C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C5 model=cparasitic C=10f spicepre
 * wire estimate}
 C {lab_pin.sym} 800 570 0 0 {name=l37 lab=va}
 C {lab_pin.sym} 800 630 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1[20:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* divider top, 21 of 324 units of 0.7 um x 30 um (19 MOhm); a tap with n units above it gives alpha = 324/(324 - n), rounded to within 0.0012 of 1.07 + 0.02*k}
-C {lab_pin.sym} 0 770 0 0 {name=l39 lab=va,r1n[19:0]}
-C {lab_pin.sym} 0 830 0 0 {name=l40 lab=r1n[19:0],tap0}
-C {sg13g2_pr/rhigh.sym} 200 800 0 0 {name=R2[5:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 27 units above, alpha 1.0909}
-C {lab_pin.sym} 200 770 0 0 {name=l41 lab=tap0,r2n[4:0]}
-C {lab_pin.sym} 200 830 0 0 {name=l42 lab=r2n[4:0],tap1}
-C {sg13g2_pr/rhigh.sym} 400 800 0 0 {name=R3[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 32 units above, alpha 1.1096}
-C {lab_pin.sym} 400 770 0 0 {name=l43 lab=tap1,r3n[3:0]}
-C {lab_pin.sym} 400 830 0 0 {name=l44 lab=r3n[3:0],tap2}
-C {sg13g2_pr/rhigh.sym} 600 800 0 0 {name=R4[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 37 units above, alpha 1.1289}
-C {lab_pin.sym} 600 770 0 0 {name=l45 lab=tap2,r4n[3:0]}
-C {lab_pin.sym} 600 830 0 0 {name=l46 lab=r4n[3:0],tap3}
-C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=R5[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 42 units above, alpha 1.1489}
-C {lab_pin.sym} 800 770 0 0 {name=l47 lab=tap3,r5n[3:0]}
-C {lab_pin.sym} 800 830 0 0 {name=l48 lab=r5n[3:0],tap4}
-C {sg13g2_pr/rhigh.sym} 1000 800 0 0 {name=R6[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 47 units above, alpha 1.1697}
-C {lab_pin.sym} 1000 770 0 0 {name=l49 lab=tap4,r6n[3:0]}
-C {lab_pin.sym} 1000 830 0 0 {name=l50 lab=r6n[3:0],tap5}
-C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=R7[4:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 52 units above, alpha 1.1912}
-C {lab_pin.sym} 1200 770 0 0 {name=l51 lab=tap5,r7n[3:0]}
-C {lab_pin.sym} 1200 830 0 0 {name=l52 lab=r7n[3:0],tap6}
-C {sg13g2_pr/rhigh.sym} 1400 800 0 0 {name=R8[3:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* 56 units above, alpha 1.2090}
-C {lab_pin.sym} 1400 770 0 0 {name=l53 lab=tap6,r8n[2:0]}
-C {lab_pin.sym} 1400 830 0 0 {name=l54 lab=r8n[2:0],tap7}
-C {sg13g2_pr/rhigh.sym} 1600 800 0 0 {name=R9[267:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* divider bottom, 268 units}
-C {lab_pin.sym} 1600 770 0 0 {name=l55 lab=tap7,r9n[266:0]}
-C {lab_pin.sym} 1600 830 0 0 {name=l56 lab=r9n[266:0],vss}
-C {sg13g2_pr/rhigh.sym} 1000 600 0 0 {name=R10[32:0] w=0.7u l=30u b=0 m=1 model=rhigh body=vss spiceprefix=X
-* Miller zero nulling, 33 units (1.9 MOhm) is above 1/gm of M6 at the lightest load, so the zero lies in the left half-plane}
-C {lab_pin.sym} 1000 570 0 0 {name=l89 lab=pass_gate,r10n[31:0]}
-C {lab_pin.sym} 1000 630 0 0 {name=l90 lab=r10n[31:0],miller}
+C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1[8:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* divider top, 9 of 132 units of 0.7 um x 73.5 um (18.9 MOhm); a tap with n units above it gives alpha = 132/(132 - n), within 0.0032 of 1.07 + 0.02*k}
+C {lab_pin.sym} 0 770 0 0 {name=l39 lab=va,r1n[7:0]}
+C {lab_pin.sym} 0 830 0 0 {name=l40 lab=r1n[7:0],tap0}
+C {sg13g2_pr/rhigh.sym} 200 800 0 0 {name=R2[1:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 11 units above, alpha 1.0909}
+C {lab_pin.sym} 200 770 0 0 {name=l41 lab=tap0,r2n[0:0]}
+C {lab_pin.sym} 200 830 0 0 {name=l42 lab=r2n[0:0],tap1}
+C {sg13g2_pr/rhigh.sym} 400 800 0 0 {name=R3[1:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 13 units above, alpha 1.1092}
+C {lab_pin.sym} 400 770 0 0 {name=l43 lab=tap1,r3n[0:0]}
+C {lab_pin.sym} 400 830 0 0 {name=l44 lab=r3n[0:0],tap2}
+C {sg13g2_pr/rhigh.sym} 600 800 0 0 {name=R4[1:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 15 units above, alpha 1.1282}
+C {lab_pin.sym} 600 770 0 0 {name=l45 lab=tap2,r4n[0:0]}
+C {lab_pin.sym} 600 830 0 0 {name=l46 lab=r4n[0:0],tap3}
+C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=R5[1:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 17 units above, alpha 1.1478}
+C {lab_pin.sym} 800 770 0 0 {name=l47 lab=tap3,r5n[0:0]}
+C {lab_pin.sym} 800 830 0 0 {name=l48 lab=r5n[0:0],tap4}
+C {sg13g2_pr/rhigh.sym} 1000 800 0 0 {name=R6[1:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 19 units above, alpha 1.1681}
+C {lab_pin.sym} 1000 770 0 0 {name=l49 lab=tap4,r6n[0:0]}
+C {lab_pin.sym} 1000 830 0 0 {name=l50 lab=r6n[0:0],tap5}
+C {sg13g2_pr/rhigh.sym} 1200 800 0 0 {name=R7[1:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 21 units above, alpha 1.1892}
+C {lab_pin.sym} 1200 770 0 0 {name=l51 lab=tap5,r7n[0:0]}
+C {lab_pin.sym} 1200 830 0 0 {name=l52 lab=r7n[0:0],tap6}
+C {sg13g2_pr/rhigh.sym} 1400 800 0 0 {name=R8[1:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* 23 units above, alpha 1.2110}
+C {lab_pin.sym} 1400 770 0 0 {name=l53 lab=tap6,r8n[0:0]}
+C {lab_pin.sym} 1400 830 0 0 {name=l54 lab=r8n[0:0],tap7}
+C {sg13g2_pr/rhigh.sym} 1600 800 0 0 {name=R9[108:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* divider bottom, 109 units}
+C {lab_pin.sym} 1600 770 0 0 {name=l55 lab=tap7,r9n[107:0]}
+C {lab_pin.sym} 1600 830 0 0 {name=l56 lab=r9n[107:0],vss}
+C {sg13g2_pr/rhigh.sym} 1000 600 0 0 {name=R10[13:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
+* Miller zero nulling, 14 units (2.0 MOhm) is above 1/gm of M6 at the lightest load, so the zero lies in the left half-plane}
+C {lab_pin.sym} 1000 570 0 0 {name=l89 lab=pass_gate,r10n[12:0]}
+C {lab_pin.sym} 1000 630 0 0 {name=l90 lab=r10n[12:0],miller}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M12 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * select inverters are static, sized for leakage alone}
 C {lab_pin.sym} 20 970 0 1 {name=l57 lab=vdd}
@@ -319,3 +319,21 @@ C {lab_pin.sym} 3020 1570 0 1 {name=l225 lab=va}
 C {lab_pin.sym} 2980 1600 0 0 {name=l226 lab=unity_n}
 C {lab_pin.sym} 3020 1630 0 1 {name=l227 lab=feedback}
 C {lab_pin.sym} 3020 1600 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M16 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* en inverter, static, sized for leakage alone}
+C {lab_pin.sym} 820 -30 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l230 lab=en}
+C {lab_pin.sym} 820 30 0 1 {name=l231 lab=en_n}
+C {lab_pin.sym} 820 0 0 1 {name=l232 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* shortest L leaks least here, because of the halo implant}
+C {lab_pin.sym} 820 170 0 1 {name=l233 lab=en_n}
+C {lab_pin.sym} 780 200 0 0 {name=l234 lab=en}
+C {lab_pin.sym} 820 230 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 820 200 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* va pull-down while en is low, so the rings stay still while the pass gate lags a supply ramp; minimum size leaks least}
+C {lab_pin.sym} 1020 170 0 1 {name=l237 lab=va}
+C {lab_pin.sym} 980 200 0 0 {name=l238 lab=en_n}
+C {lab_pin.sym} 1020 230 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 1020 200 0 1 {name=l240 lab=vss}

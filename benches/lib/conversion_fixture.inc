@@ -3,7 +3,7 @@
 * co-simulation wrapper, once for each temperature.
 
 * Keep the XSPICE bridges from forcing trtol to 1 on the whole circuit
-.option xtrtol=7
+.option xtrtol=2
 
 * Supplies and bench current
 * Both supplies ramp up in 2 us and the run starts from zero with uic,
