@@ -1,67 +1,98 @@
 KADRIX ring and level shifter
-* swap the library lines, vdd and temp for the ss and ff corners, and the clk threshold of vdd/2 below
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
+
+* Keep the tight tolerances, since at the default ones the ring alone on this
+* supply stops with "timestep too small" at some corners. corner.inc comes
+* after this line and may override them.
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17
+.include corner.inc
 .include sg13g2_stdcell.spice
-.include ../build/xschem/kadrix_ring.spice
-.include ../build/xschem/kadrix_ls.spice
-.option num_threads=1 method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17
-.temp 27
-.param vdd=1.2
+.include kadrix_ring.spice
+.include kadrix_ls.spice
+.param t_off=1
 
-* supplies
-Vls vls 0 {vdd}
-Vbuf vbuf 0 {vdd}
+* Supply the shifter and its buffer
+Vls vls 0 PWL(0 0 2u {vdd})
+Vbuf vbuf 0 PWL(0 0 2u {vdd})
 
-* ring supply: 0.25 V, then 0.5 V, then collapsed as with en low
-Vsupply supply 0 pwl(0 0 5u 0.25 800u 0.25 805u 0.5 850u 0.5 855u 0)
+* Feed the ring through 10 kOhm into 2 pF, collapsed at t_off as with en low
+Vsupply supply 0 PWL(0 0 2u {va} {t_off} {va} {t_off+0.1u} 0)
 Rsupply supply va_node 10k
 Cdecouple va_node 0 2p
-Vring va_node va 0
+Vring va_node va_ring 0
+Vmeter va_node va_ls 0
 
-* block under test and its load
-Xring va 0 tap kadrix_ring
-Xls vls 0 va tap clk kadrix_ls
+* Load the ring with the shifter, the clock buffer and its wire
+Xring va_ring 0 tap kadrix_ring
+Xls vls 0 va_ls tap clk kadrix_ls
 Xbuf clk_buf clk vbuf 0 sg13g2_buf_1
-Cload clk_buf 0 5f
+Xwire clk 0 cparasitic C=5f
+Xload clk_buf 0 cparasitic C=5f
+
+* Start the ring off its metastable point
+* Keep the step small, since a larger one forward-biases the ring's drain
+* junctions while va is still 0.
+.ic v(tap)=0.05
+
+.save v(tap) v(clk) i(Vls) i(Vmeter) i(Vring)
 
 .control
-run
+set num_threads=1
+let half_va = va/2
+let half_vdd = vdd/2
+let cycles = 20
 
-* ring period and level shifter output period, three cycles at 0.25 V and ten at 0.5 V
-meas tran ring_low trig v(tap) val=0.125 rise=2 td=200u targ v(tap) val=0.125 rise=5 td=200u
-meas tran clk_low trig v(clk) val=0.6 rise=2 td=200u targ v(clk) val=0.6 rise=5 td=200u
-meas tran ring_high trig v(tap) val=0.25 rise=3 td=815u targ v(tap) val=0.25 rise=13 td=815u
-meas tran clk_high trig v(clk) val=0.6 rise=3 td=815u targ v(clk) val=0.6 rise=13 td=815u
+* Run the ring from zero for the active figures
+echo "ring_ls: active run to $&t_active s"
+tran 0.1u $&t_active 0 0.5u uic
+rusage accept
+meas tran t_start when v(tap)=$&half_va rise=5
+meas tran t_stop when v(tap)=$&half_va rise=25
+meas tran clk_start when v(clk)=$&half_vdd rise=5
+meas tran clk_stop when v(clk)=$&half_vdd rise=25
+meas tran q_vdd integ i(Vls) from=$&t_start to=$&t_stop
+meas tran q_va integ i(Vmeter) from=$&t_start to=$&t_stop
+meas tran q_ring integ i(Vring) from=$&t_start to=$&t_stop
 
-* charge drawn over the same windows
-meas tran start_low when v(tap)=0.125 rise=2 td=200u
-meas tran stop_low when v(tap)=0.125 rise=5 td=200u
-meas tran start_high when v(tap)=0.25 rise=3 td=815u
-meas tran stop_high when v(tap)=0.25 rise=13 td=815u
-meas tran ls_charge_low integ i(Vls) from=$&start_low to=$&stop_low
-meas tran ls_charge_high integ i(Vls) from=$&start_high to=$&stop_high
-meas tran ring_charge_low integ i(Vring) from=$&start_low to=$&stop_low
-meas tran ring_charge_high integ i(Vring) from=$&start_high to=$&stop_high
-meas tran ls_idle avg i(Vls) from=870u to=900u
+* Count output rises and solver points inside the window
+let n = length(time)
+let later = time[1,n-1]
+let high = v(clk) gt half_vdd
+let now_high = high[1,n-1]
+let was_high = high[0,n-2]
+let inside = (later gt t_start) * (later le t_stop)
+let rises = (now_high gt was_high) * inside
+let rise_count = mean(rises)*length(rises)
+let point_count = mean(inside)*length(inside)
 
-* report in hertz, coulombs per cycle and amperes
-let f_low = 3/ring_low
-let f_high = 10/ring_high
-let edges_per_period_low = ring_low/clk_low
-let edges_per_period_high = ring_high/clk_high
-let ls_cycle_charge_low = -ls_charge_low/3
-let ls_cycle_charge_high = -ls_charge_high/10
-let ls_current_150k_low = ls_cycle_charge_low*150e3
-let ls_current_150k_high = ls_cycle_charge_high*150e3
-let ring_current_low = ring_charge_low/ring_low
-let ring_current_high = ring_charge_high/ring_high
-let ls_idle_current = -ls_idle
-print f_low f_high edges_per_period_low edges_per_period_high
-print ls_cycle_charge_low ls_cycle_charge_high ls_current_150k_low ls_current_150k_high
-print ring_current_low ring_current_high ls_idle_current
-quit
+* Report the active figures
+let ring_frequency = cycles/(t_stop - t_start)
+let output_frequency = cycles/(clk_stop - clk_start)
+let edges_per_period = rise_count/cycles
+let charge_vdd = -q_vdd/cycles
+let charge_va = q_va/cycles
+let ring_charge = q_ring/cycles
+let points_per_period = point_count/cycles
+echo "ring_frequency = $&ring_frequency"
+echo "output_frequency = $&output_frequency"
+echo "edges_per_period = $&edges_per_period"
+echo "charge_vdd = $&charge_vdd"
+echo "charge_va = $&charge_va"
+echo "ring_charge = $&ring_charge"
+echo "points_per_period = $&points_per_period"
+
+* Collapse va after a few cycles and read the idle current
+echo "ring_ls: collapsed-va run"
+alterparam t_off=30u
+reset
+tran 0.1u 90u 0 0.5u uic
+meas tran idle_vdd avg i(Vls) from=60u to=90u
+meas tran idle_va avg i(Vmeter) from=60u to=90u
+meas tran idle_out avg v(clk) from=60u to=90u
+let en_low_current_vdd = -idle_vdd
+let en_low_current_va = idle_va
+echo "en_low_current_vdd = $&en_low_current_vdd"
+echo "en_low_current_va = $&en_low_current_va"
+echo "en_low_output = $&idle_out"
 .endc
 
-.tran 50n 900u 0 60n uic
 .end

@@ -66,6 +66,19 @@ that was kept. Figures name the run that showed them.
        120 us, the settle bench stops at 1000 us and the power bench at 450 us. The stability
        bench averages the ring load over two periods in 260 us, which also ends the missing
        sensor measurement at ss. A cheaper level shifter is still open.
+   * - At ngspice's default tolerances with gear, the ring with the present shifter and its
+       buffer stopped with "timestep too small" on va_node at tt (29 us), ss (523 us) and ff
+       (4.2 us) (``make ring-ls TOLERANCE=default``). The ring alone on the same 10 kOhm and 2 pF
+       supply, started with 50 mV on its tap, also stopped at tt with a 1 us step limit and at ff
+       with 0.5 us, and ran at every corner with 0.25 us.
+     - ngspice loads the kit's OSDI devices from the last Newton iterate and has no predictor for
+       them. After one failed Newton step, each shorter retry starts from the failed solution, so
+       the step is cut down to about 1e-18 s and the run ends. A step fails when fast stages switch
+       inside a step of 0.5 to 1 us, which the charge tolerance of 1e-14 C does not see on nodes
+       of a few fF.
+     - Not fixed yet. ``benches/ring_ls.sp`` keeps the tight options, and ``TOLERANCE=default``
+       repeats the failing runs. A shifter that is cheap at the default tolerances must also keep
+       the ring's steps short enough near its edges.
    * - A trim bench spent 28 minutes between its code search and its fixed points, with no
        simulator running (``signoff sim`` trim, tt).
      - The waveform reader appended each sample by rebuilding its column list, which is quadratic
