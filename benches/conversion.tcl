@@ -26,8 +26,37 @@ proc conversion_deck {folder root temperature} {
 save done clk_ref clk_sen code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 stop when v(done) > 0.5
+stop when time > 200u
+stop when time > 400u
+stop when time > 600u
+stop when time > 800u
+stop when time > 1000u
+stop when time > 1200u
+stop when time > 1400u
+stop when time > 1600u
+stop when time > 1800u
+stop when time > 2000u
+stop when time > 2500u
+stop when time > 3000u
+stop when time > 4000u
+stop when time > 5000u
 tran 0.2u 6m 0 0.5u uic
+
+* Report progress at each time stop until done rises or the run ends
+* A time stop fires at every later step too, so each one is deleted once met.
 let last = length(time) - 1
+let reached = time[last]
+let run_end = 5999e-6
+let stop_number = 2
+while (v(done)[last] < 0.5) and (reached < run_end)
+  let reached_us = reached*1e6
+  echo "progress $&reached_us"
+  delete $&stop_number
+  let stop_number = stop_number + 1
+  resume
+  let last = length(time) - 1
+  let reached = time[last]
+end
 let code = 0
 let weight = 1
 foreach node code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
@@ -53,18 +82,42 @@ end
 # Run both conversions side by side inside the run folder, where the
 # co-simulation finds its image by the relative path of sim_args
 cd $folder
-set running {}
+set running 0
 foreach temperature {0 70} {
     set deck [conversion_deck $folder $root $temperature]
-    set log [file join $folder conversion_${temperature}c.log]
+    set log [open [file join $folder conversion_${temperature}c.log] w]
+    set channel [open "|ngspice -b [list $deck] 2>@1" r]
+    fconfigure $channel -blocking 0 -buffering line
+    fileevent $channel readable [list conversion_line $channel $log $temperature]
     puts "running the conversion at $temperature C"
-    lappend running [list $temperature $log [open "|ngspice -b -o [list $log] [list $deck] 2>@1" r]]
+    incr running
 }
-foreach entry $running {
-    lassign $entry temperature log channel
-    read $channel
-    if {[catch {close $channel}]} {
-        error "ngspice exited with an error at $temperature C, see $log"
+
+# Copy each line to its log and print the progress lines as they come
+proc conversion_line {channel log temperature} {
+    global running status
+    if {[gets $channel line] >= 0} {
+        puts $log $line
+        if {[regexp {^progress ([0-9.eE+-]+)} $line -> reached]} {
+            puts [format "conversion at %d C: %.0f us simulated" $temperature $reached]
+        }
+        return
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    dict set status $temperature [catch {close $channel}]
+    close $log
+    incr running -1
+}
+set status [dict create]
+while {$running > 0} {
+    vwait running
+}
+dict for {temperature failed} $status {
+    if {$failed} {
+        error "ngspice exited with an error at $temperature C, see [file join $folder conversion_${temperature}c.log]"
     }
 }
 

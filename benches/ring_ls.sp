@@ -3,7 +3,7 @@ KADRIX ring and level shifter
 * Keep the tight tolerances, since at the default ones the ring alone on this
 * supply stops with "timestep too small" at some corners. corner.inc comes
 * after this line and may override them.
-.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 trtol=2 itl4=100
 .include corner.inc
 .include sg13g2_stdcell.spice
 .include kadrix_ring.spice
@@ -16,6 +16,8 @@ Vbuf vbuf 0 PWL(0 0 2u {vdd})
 
 * Feed the ring through 10 kOhm into 2 pF, collapsed at t_off as with en low
 Vsupply supply 0 PWL(0 0 2u {va} {t_off} {va} {t_off+0.1u} 0)
+Ven en_source 0 PWL(0 0 2u {vdd} {t_off} {vdd} {t_off+0.1u} 0)
+Ren en_source en 10k
 Rsupply supply va_node 10k
 Cdecouple va_node 0 2p
 Vring va_node va_ring 0
@@ -23,7 +25,7 @@ Vmeter va_node va_ls 0
 
 * Load the ring with the shifter, the clock buffer and its wire
 Xring va_ring 0 tap kadrix_ring
-Xls vls 0 va_ls tap clk kadrix_ls
+Xls vls 0 va_ls en tap clk kadrix_ls
 Xbuf clk_buf clk vbuf 0 sg13g2_buf_1
 Xwire clk 0 cparasitic C=5f
 Xload clk_buf 0 cparasitic C=5f

@@ -39,12 +39,12 @@ xsen vdd 0 en vb_sen nbias low low low high va_sen kadrix_reg
 rring_ref va_ref va_ring_ref {rring}
 vring_ref va_ring_ref va_ring_ref_meter 0
 xring_ref va_ring_ref_meter 0 out_ref kadrix_ring
-xls_ref vdd 0 va_ring_ref_meter out_ref ls_ref kadrix_ls
+xls_ref vdd 0 va_ring_ref_meter en out_ref ls_ref kadrix_ls
 xbuf_ref clk_ref ls_ref vdd 0 sg13g2_buf_1
 rring_sen va_sen va_ring_sen {rring}
 vring_sen va_ring_sen va_ring_sen_meter 0
 xring_sen va_ring_sen_meter 0 out_sen kadrix_ring
-xls_sen vdd 0 va_ring_sen_meter out_sen ls_sen kadrix_ls
+xls_sen vdd 0 va_ring_sen_meter en out_sen ls_sen kadrix_ls
 xbuf_sen clk_sen ls_sen vdd 0 sg13g2_buf_1
 
 * averaged ring loads, connected for the loop gain only

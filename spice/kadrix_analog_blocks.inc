@@ -2,8 +2,8 @@
 * The power bench includes these lines at top level to read each block's current.
 
 * Level shifters to vdd
-xls_ref vdd vss va_ref osc_ref ls_ref kadrix_ls
-xls_sen vdd vss va_sen osc_sen ls_sen kadrix_ls
+xls_ref vdd vss va_ref en osc_ref ls_ref kadrix_ls
+xls_sen vdd vss va_sen en osc_sen ls_sen kadrix_ls
 
 * Load each shifter with one clock buffer on the logic supply
 xbuf_ref clk_ref ls_ref vddd vss sg13g2_buf_1
