@@ -14,7 +14,7 @@ XM3 vss in vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 * 100 ns edge, so each pass gate starts off and Va rises without the start-up
 * overshoot, in which the fast rings cost most of the time points. The bench
 * current comes from a sink with 10 GOhm and 100 fF across it, and the logic
-* inputs reach the core through 10 kOhm. Trim holds code 3 (alpha 1.1289).
+* inputs reach the core through 10 kOhm. Trim holds code 3 (alpha 1.1282).
 Vdd vdd 0 PWL(0 0 2u {vdd})
 Vss vss 0 0
 Ibias ibias 0 5n
@@ -41,7 +41,7 @@ save v(xcore.vb) v(va_ref) v(va_sen)
 
 * Average Va and Vb after settling
 * The 5 nA tail current slews each pass gate and Vb charges its 1 pF, so the
-* ratios settle from below over the first 200 us.
+* ratios settle from below, at ss over the first 250 us.
 tran 0.1u 300u 0 0.5u uic
 meas tran vb_avg avg v(xcore.vb) from=250u to=300u
 meas tran va_ref_avg avg v(va_ref) from=250u to=300u
@@ -54,7 +54,7 @@ let alpha_ref = va_ref_avg/vb_avg
 echo "alpha_ref = $&alpha_ref"
 let alpha_sen = va_sen_avg/vb_avg
 echo "alpha_sen = $&alpha_sen"
-let error_ref = abs(alpha_ref/(324/287) - 1)*100
+let error_ref = abs(alpha_ref/(132/117) - 1)*100
 let error_sen = abs(alpha_sen - 1)*100
 let alpha_error_pct = error_ref
 if error_sen > error_ref

@@ -62,7 +62,8 @@ set ports(ring_sen) {va va_sen vss vss out osc_sen}
 
 # List the regulator devices from the centre outward
 # Each is type, w, l, inner pad, outer pad and gate. The input pair M1, M2 is
-# split in halves in the order M1 M2 M2 M1.
+# split in halves in the order M1 M2 M2 M1. The en inverter and the va
+# pull-down sit at the outer ends.
 set reg_nmos {
     n 1 4 vss tail nbias
     n 5 2 mirror tail feedback
@@ -89,6 +90,8 @@ set reg_nmos {
     n 0.15 0.13 tap half1 trim2
     n 0.15 0.13 tap feedback unity_n
     n 0.15 0.13 feedback va unity
+    n 0.15 0.13 va vss en_n
+    n 0.15 0.13 vss en_n en
 }
 set reg_pmos {
     p 1 4 mirror vdd mirror
@@ -115,6 +118,7 @@ set reg_pmos {
     p 0.15 0.13 tap half1 trim2_n
     p 0.15 0.13 tap feedback unity
     p 0.15 0.13 feedback va unity_n
+    p 0.15 1 vdd en_n en
 }
 # List the bias devices from left to right
 set bias_nmos {
@@ -248,7 +252,7 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
 proc measure_res {} {
     load scratch
     box values 0um 0um 0um 0um
-    magic::gencell sg13g2::rhigh probe w 0.7 l 30 nx 2 snake 0 bar 0 guard 1
+    magic::gencell sg13g2::rhigh probe w 0.7 l $::unit_l nx 2 snake 0 bar 0 guard 1
     set fixed [cellname property [instance list celldef probe] FIXED_BBOX]
     foreach label {R1_0 R1_1 R2_0} {
         findlabel probe/$label
@@ -266,36 +270,39 @@ proc measure_res {} {
         top [expr {[lindex $at(R1_0) 1] - 0.04}] bottom [expr {[lindex $at(R2_0) 1] + 0.04}]]
 }
 
+set unit_l 73.5
 set res [measure_res]
 set cp [dict get $res cp]
 set unit_h [dict get $res height]
-set field_cols 162
-set per_row 81
+set divider_units 132
+set zero_units 14
+set field_rows 2
+set per_row [expr {($divider_units + $zero_units) / $field_rows}]
+set field_cols [expr {2 * $per_row}]
 set row_pitch [expr {$unit_h + 0.8}]
 proc res_width {nx} { expr {[dict get $::res width2] + ($nx - 2) * $::cp} }
 set field_left [snap [expr {-[res_width $field_cols] / 2}]]
 proc col_x {col} { expr {$::field_left + [dict get $::res first] + $col * $::cp} }
-# Field rows from the top: the two Miller zero resistors, then the dividers
-proc row_base {r} { expr {(4 - $r) * $::row_pitch} }
+# Number the field rows from the top
+proc row_base {r} { expr {($::field_rows - 1 - $r) * $::row_pitch} }
 set field_top [expr {[row_base 0] + $unit_h}]
-set zero_offset 2
 
 # List the units of each string by row and column
-proc divider {lane} {
+# Each lane's Miller zero resistor takes the first places of the snake and its
+# divider follows, so both strings start in the top row and their ends and taps
+# reach channel F without crossing the bottom row.
+proc snake {lane first count} {
     set units {}
-    for {set j 0} {$j < 324} {incr j} {
+    for {set j $first} {$j < $first + $count} {incr j} {
         set i [expr {$j / $::per_row}]; set k [expr {$j % $::per_row}]
         set col [expr {($i % 2 == 0 ? 2 * $k : 2 * ($::per_row - 1 - $k)) + $lane}]
-        lappend units [list [expr {$i + 1}] $col $k]
+        lappend units [list $i $col $k]
     }
     return $units
 }
-proc zero {lane} {
-    set units {}
-    for {set j 0} {$j < 33} {incr j} { lappend units [list 0 [expr {$::zero_offset + 2 * $j + $lane}] $j] }
-    return $units
-}
-set taps {21 tap0 27 tap1 32 tap2 37 tap3 42 tap4 47 tap5 52 tap6 56 tap7}
+proc divider {lane} { snake $lane $::zero_units $::divider_units }
+proc zero {lane} { snake $lane 0 $::zero_units }
+set taps {9 tap0 11 tap1 13 tap2 15 tap3 17 tap4 19 tap5 21 tap6 23 tap7}
 
 # Find the lane level of a unit end
 # The sensor lane sits 0.7 um beyond the pads, so its jumpers pass over the reference pads.
@@ -350,12 +357,12 @@ foreach end $field_ends {
     lappend terminals [list F below metal4 $netname [col_x $col] field [level $row $col $side]]
 }
 set strip_x $field_left
-lappend terminals [list F below metal2 vss $strip_x field [expr {[row_base 1] + $unit_h / 2}]]
+lappend terminals [list F below metal2 vss $strip_x field [expr {[row_base 0] + $unit_h / 2}]]
 
 # Plan the capacitors
 set caps {}
 set big 25.8
-set cap_y [expr {[row_base 2] + $unit_h / 2}]
+set cap_y [expr {[row_base 1] + $unit_h / 2}]
 foreach cx {-58 -29 0 29 58} top {ref.miller va_ref vb va_sen sen.miller} bottom {va_ref vss vss vss va_sen} {
     lappend caps [list $cx $cap_y $big $top $bottom F]
 }
@@ -570,17 +577,15 @@ dict for {n cx} $columns {
 
 # Draw the resistor field
 puts "kadrix_core: drawing the resistor field"
-for {set r 0} {$r < 5} {incr r} {
-    set nx [expr {$r == 0 ? 66 : $field_cols}]
-    set left [expr {$r == 0 ? $field_left + $zero_offset * $cp : $field_left}]
-    box values [format %.3fum $left] [format %.3fum [row_base $r]] [format %.3fum $left] [format %.3fum [row_base $r]]
-    magic::gencell sg13g2::rhigh field$r w 0.7 l 30 nx $nx snake 0 bar 0 guard 1
-    set mid [expr {[row_base $r] + $unit_h / 2}]
-    rect metal1 [expr {$left - 0.15}] [expr {$mid - 0.15}] [expr {$left + 0.15}] [expr {$mid + 0.15}]
-    via 1 $left $mid
-    if {$r == 0} { hwire metal2 $mid $strip_x $left }
+for {set r 0} {$r < $field_rows} {incr r} {
+    set base [row_base $r]
+    box values [format %.3fum $field_left] [format %.3fum $base] [format %.3fum $field_left] [format %.3fum $base]
+    magic::gencell sg13g2::rhigh field$r w 0.7 l $unit_l nx $field_cols snake 0 bar 0 guard 1
+    set mid [expr {$base + $unit_h / 2}]
+    rect metal1 [expr {$field_left - 0.15}] [expr {$mid - 0.15}] [expr {$field_left + 0.15}] [expr {$mid + 0.15}]
+    via 1 $field_left $mid
 }
-vwire metal2 $strip_x [expr {[row_base 4] + $unit_h / 2}] [expr {[row_base 1] + $unit_h / 2}]
+vwire metal2 $strip_x [expr {[row_base [expr {$field_rows - 1}]] + $unit_h / 2}] [expr {[row_base 0] + $unit_h / 2}]
 
 # Bring a pad out to its lane level
 proc lane {row col end y} {
