@@ -21,10 +21,9 @@ proc conversion_deck {folder root temperature} {
     puts $handle ".include [file join $root benches lib kadrix_ctrl_cosim.spice]"
     puts $handle ".model kadrix_ctrl_logic d_cosim simulation=\"ivlng\" sim_args=\[\"./kadrix_ctrl.vvp\"\]"
     puts $handle ".temp $temperature"
+    puts $handle [kadrix::macro_lines]
     puts $handle [kadrix::read_text [file join $root benches lib conversion_fixture.inc]]
     puts $handle {.control
-save done clk_ref clk_sen code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 stop when v(done) > 0.5
 stop when time > 200u
 stop when time > 400u
@@ -40,6 +39,10 @@ stop when time > 2500u
 stop when time > 3000u
 stop when time > 4000u
 stop when time > 5000u
+
+* Save after the stops, since stops and saves share one numbering that delete uses
+save done clk_ref clk_sen code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
 tran 0.2u 6m 0 0.5u uic
 
 * Report progress at each time stop until done rises or the run ends

@@ -3,6 +3,12 @@
 * Expand kadrix_analog at top level so each block's current can be read
 .include $ROOT/spice/kadrix_core_blocks.inc
 .include $ROOT/spice/kadrix_analog_blocks.inc
+
+* Start the rings from an estimate of their taps' shot noise
+* ngspice's devices are silent in transient; a seeded 10 pA rms, held for 5 us,
+* stands for the 2qI noise of the tap stage's 1.5 nA.
+Inoise_ref vss osc_ref dc 0 trrandom(2 5u 0 10p 0)
+Inoise_sen vss osc_sen dc 0 trrandom(2 5u 0 10p 0)
 .probe i(xbias,1) i(xreg_ref,1) i(xreg_sen,1) i(xring_ref,1) i(xring_sen,1) i(xls_ref,1) i(xls_sen,1) i(xls_ref,3) i(xls_sen,3)
 
 * Supplies, bench current and inputs
@@ -71,7 +77,7 @@ echo "i_core_na = $&i_core_na"
 let core_power_nw = -total*1e9*supply
 echo "core_power_nw = $&core_power_nw"
 
-* Hold en low for the idle current
+* Hold en low for the idle current, en_at being 1 s
 alterparam en_at=1
 reset
 tran 0.1u 150u 0 0.5u uic

@@ -1,9 +1,8 @@
 KADRIX ring and level shifter
 
-* Keep the tight tolerances, since at the default ones the ring alone on this
-* supply stops with "timestep too small" at some corners. corner.inc comes
-* after this line and may override them.
-.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 trtol=2 itl4=100
+* Use the configuration's options; corner.inc comes after this line and may
+* override them (TOLERANCE=default, TOLERANCE=tight).
+.option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-16 trtol=2
 .include corner.inc
 .include sg13g2_stdcell.spice
 .include kadrix_ring.spice

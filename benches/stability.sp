@@ -47,6 +47,13 @@ xring_sen va_ring_sen_meter 0 out_sen kadrix_ring
 xls_sen vdd 0 va_ring_sen_meter en out_sen ls_sen kadrix_ls
 xbuf_sen clk_sen ls_sen vdd 0 sg13g2_buf_1
 
+* wire of the drawn core beyond the leaf estimates
+* Its extraction puts 105 fF on each va and 54 fF on vb, where the regulator
+* leaf estimates 10 fF on va.
+xwire_va_ref va_ref 0 cparasitic C=95f
+xwire_va_sen va_sen 0 cparasitic C=95f
+xwire_vb vb 0 cparasitic C=54f
+
 * averaged ring loads, connected for the loop gain only
 rload_ref va_ref 0 {rload_ref}
 cload_ref va_ref 0 {cload_ref}

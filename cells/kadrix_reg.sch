@@ -64,6 +64,18 @@ C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C2 w=25.8u l=25.8u m=1 model=cap_cm
 * decoupling, 1 pF keeps the second pole (gm of M6 over this) well above the unity-gain frequency with no ring load}
 C {lab_pin.sym} 200 570 0 0 {name=l31 lab=va}
 C {lab_pin.sym} 200 630 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X
+* wire estimate}
+C {lab_pin.sym} 400 570 0 0 {name=l33 lab=feedback}
+C {lab_pin.sym} 400 630 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X
+* wire estimate}
+C {lab_pin.sym} 600 570 0 0 {name=l35 lab=pass_gate}
+C {lab_pin.sym} 600 630 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X
+* wire estimate}
+C {lab_pin.sym} 800 570 0 0 {name=l37 lab=va}
+C {lab_pin.sym} 800 630 0 0 {name=l38 lab=vss}
 C {sg13g2_pr/rhigh.sym} 0 800 0 0 {name=R1[8:0] w=0.7u l=73.5u b=0 m=1 model=rhigh body=vss spiceprefix=X
 * divider top, 9 of 132 units of 0.7 um x 73.5 um (18.9 MOhm); a tap with n units above it gives alpha = 132/(132 - n), within 0.0032 of 1.07 + 0.02*k}
 C {lab_pin.sym} 0 770 0 0 {name=l39 lab=va,r1n[7:0]}

@@ -207,3 +207,83 @@ C {sg13g2_pr/cap_cmim.sym} 1100 450 0 0 {name=C5 w=3.3e-6 l=3.3e-6 m=1 model=cap
 * stage load, as stage 1; the level shifter input adds a few fF here}
 C {lab_pin.sym} 1100 420 0 0 {name=l129 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1100 480 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 700 0 0 {name=C6 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load on the stack node}
+C {lab_pin.sym} 100 670 0 0 {name=l200 sig_type=std_logic lab=stage1_p1}
+C {lab_pin.sym} 100 730 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 800 0 0 {name=C7 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 100 770 0 0 {name=l202 sig_type=std_logic lab=stage1_p2}
+C {lab_pin.sym} 100 830 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=C8 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 100 870 0 0 {name=l204 sig_type=std_logic lab=stage1_n1}
+C {lab_pin.sym} 100 930 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 1000 0 0 {name=C9 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 100 970 0 0 {name=l206 sig_type=std_logic lab=stage1_n2}
+C {lab_pin.sym} 100 1030 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=C10 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 200 670 0 0 {name=l208 sig_type=std_logic lab=stage2_p1}
+C {lab_pin.sym} 200 730 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=C11 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 200 770 0 0 {name=l210 sig_type=std_logic lab=stage2_p2}
+C {lab_pin.sym} 200 830 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=C12 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 200 870 0 0 {name=l212 sig_type=std_logic lab=stage2_n1}
+C {lab_pin.sym} 200 930 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=C13 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 200 970 0 0 {name=l214 sig_type=std_logic lab=stage2_n2}
+C {lab_pin.sym} 200 1030 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 700 0 0 {name=C14 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 300 670 0 0 {name=l216 sig_type=std_logic lab=stage3_p1}
+C {lab_pin.sym} 300 730 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 800 0 0 {name=C15 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 300 770 0 0 {name=l218 sig_type=std_logic lab=stage3_p2}
+C {lab_pin.sym} 300 830 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C16 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 300 870 0 0 {name=l220 sig_type=std_logic lab=stage3_n1}
+C {lab_pin.sym} 300 930 0 0 {name=l221 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1000 0 0 {name=C17 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 300 970 0 0 {name=l222 sig_type=std_logic lab=stage3_n2}
+C {lab_pin.sym} 300 1030 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=C18 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 400 670 0 0 {name=l224 sig_type=std_logic lab=stage4_p1}
+C {lab_pin.sym} 400 730 0 0 {name=l225 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C19 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 400 770 0 0 {name=l226 sig_type=std_logic lab=stage4_p2}
+C {lab_pin.sym} 400 830 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=C20 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 400 870 0 0 {name=l228 sig_type=std_logic lab=stage4_n1}
+C {lab_pin.sym} 400 930 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=C21 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 400 970 0 0 {name=l230 sig_type=std_logic lab=stage4_n2}
+C {lab_pin.sym} 400 1030 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 700 0 0 {name=C22 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 500 670 0 0 {name=l232 sig_type=std_logic lab=stage5_p1}
+C {lab_pin.sym} 500 730 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 800 0 0 {name=C23 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 500 770 0 0 {name=l234 sig_type=std_logic lab=stage5_p2}
+C {lab_pin.sym} 500 830 0 0 {name=l235 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=C24 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 500 870 0 0 {name=l236 sig_type=std_logic lab=stage5_n1}
+C {lab_pin.sym} 500 930 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 1000 0 0 {name=C25 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 500 970 0 0 {name=l238 sig_type=std_logic lab=stage5_n2}
+C {lab_pin.sym} 500 1030 0 0 {name=l239 sig_type=std_logic lab=vss}

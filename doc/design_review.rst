@@ -142,3 +142,65 @@ yet, and were judged from the plan alone; they hold for it.
      - The old window stays high until its return reads high, then falls, and the new window opens
        only once the return reads low.
      - ``make ctrl-cases`` (restart at six delays into the window, ratio 4), row ``ctrl_cases``
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was read as a designer reads netlists and benches, and its simulation cost
+was measured. No binding row was shown failing. Each finding below names the change and the run
+that covers it now, or says plainly what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The whole circuit cost 1,035 accepted time points and about 3 CPU-seconds a reference
+       period at tt, and ngspice's default tolerances stopped within microseconds.
+     - high
+     - A va pull-down while en is low, dividers of unit resistors, a sharper shifter, and options
+       that relax only the charge and truncation tolerances. The whole circuit still takes about
+       500 points a reference period, and each point costs more, because of the 292 divider
+       units. The 150-point target is not met.
+     - ``make ring-ls`` at tt, ss and ff; CI's printed CPU time; ``signoff/pending``
+   * - 13
+     - The shifter's latch fought its limiter for the whole slow input edge, 92 to 740 fC a
+       cycle against 100 fC.
+     - medium
+     - Three small va-domain inverters sharpen the edge before the latch.
+     - ``make ring-ls``: 57 fC at tt, 50 fC at ss, 143 fC at ff (of it 52 fC leakage), so the ff
+       corner is still over and stays in ``signoff/pending``
+   * - 14
+     - With en low the shifter's state was undefined, and 12.6 nA of idle current was only partly
+       explained.
+     - medium
+     - The shifter takes en and clears its latch, so the output rests low. The power bench prints
+       every block's current with en low, from the schematic, and the macro's from the extracted
+       core.
+     - power bench (tt), ``make ring-ls`` (collapsed-va current)
+   * - 15
+     - The stability bench fed the bench current through 1 GOhm alone, and loaded every code with
+       code 4's ring.
+     - low
+     - 10 GOhm with 100 fF, and each code stepped in one transient so that each gets its own
+       averaged ring load.
+     - stability bench (pm_ref, pm_sen)
+   * - 16
+     - The rings share vb, nbias and vdd, and their ratio passes 1/3 near 3 C at tt, where
+       injection could lock it.
+     - medium
+     - Not run yet. The fine temperature step across the rational ratio stands in
+       ``signoff/pending``.
+     - none yet
+   * - 17
+     - The divider segments were not whole numbers of one unit, so the dividers could not be
+       interleaved.
+     - medium
+     - Both dividers are 132 units of 0.7 um by 73.5 um, interleaved unit by unit in the drawn
+       core. The taps give alpha of 132/(123 - 2*code), from 1.0732 to 1.2110.
+     - ``signoff/kadrix_core.toml`` (lvs, row core_alpha), stability bench (Va/Vb at every code)

@@ -38,9 +38,12 @@ that was kept. Figures name the run that showed them.
      - Pass device 2.5 um / 2 um, which keeps the drift to 0.17 mV at ff.
    * - The level shifter draws 740 fC per cycle at Va 0.25 V and 333 fC at ff, 70 C, alpha 1.00,
        against a budget of 100 fC (``benches/ring_ls.sp`` and block runs).
-     - Its latch fights the current limiter for as long as the slow ring edge takes to cross.
-     - Not fixed yet. A contention-free input stage is the expected fix. The power row at tt is met
-       with the present shifter.
+     - Its latch pull-downs took the slow ring edge straight on their gates, so they fought the
+       current limiter for the whole sub-threshold edge.
+     - Three small inverters on va now sharpen the edge before the latch, so the pull-downs switch
+       in about 100 ns (``make ring-ls``: 57 fC a cycle at tt, 50 fC at ss, 143 fC at ff). The
+       remainder is the charge of the six-device tail limiter, which empties into the falling node
+       at each flip, and at ff 52 fC of leakage (17 nA). The ff figure is still over 100 fC.
    * - Whole-circuit transients stopped with "timestep too small" between 2 us and 700 us, on
        different nodes from run to run (power and conversion benches, all three corners).
      - Not fully found. It needs the level shifters together with the regulators. The inner nodes of
@@ -71,14 +74,11 @@ that was kept. Figures name the run that showed them.
        (4.2 us) (``make ring-ls TOLERANCE=default``). The ring alone on the same 10 kOhm and 2 pF
        supply, started with 50 mV on its tap, also stopped at tt with a 1 us step limit and at ff
        with 0.5 us, and ran at every corner with 0.25 us.
-     - ngspice loads the kit's OSDI devices from the last Newton iterate and has no predictor for
-       them. After one failed Newton step, each shorter retry starts from the failed solution, so
-       the step is cut down to about 1e-18 s and the run ends. A step fails when fast stages switch
-       inside a step of 0.5 to 1 us, which the charge tolerance of 1e-14 C does not see on nodes
-       of a few fF.
-     - Not fixed yet. ``benches/ring_ls.sp`` keeps the tight options, and ``TOLERANCE=default``
-       repeats the failing runs. A shifter that is cheap at the default tolerances must also keep
-       the ring's steps short enough near its edges.
+     - Not fully found. Each stop came at a fast edge of the shifter or buffer, where the step
+       was cut down to 6e-19 s, and the node that ngspice names changes from run to run.
+     - The configuration's options (README) hold the Newton tolerances tight and relax only the
+       charge and truncation tolerances, which ran the ring with its shifter at every corner and
+       the whole circuit through 900 us at ss and ff.
    * - A trim bench spent 28 minutes between its code search and its fixed points, with no
        simulator running (``signoff sim`` trim, tt).
      - The waveform reader appended each sample by rebuilding its column list, which is quadratic
@@ -138,3 +138,62 @@ that was kept. Figures name the run that showed them.
      - With en low during the supply ramp, the regulators and rings leave nodes that only leakage
        holds.
      - ``signoff/kadrix_core.toml`` uses the same tight tolerances as ``signoff/kadrix.toml``.
+   * - The whole core with en low through the supply ramp stopped at default tolerances at
+       20 us ("trouble with node ibias"), with the divider drawn as nine long rhigh segments (core
+       transient at tt, en at 10 us, no shifters).
+     - Not fully found. Splitting either the 8,017 um bottom segment or the 1,000 um Miller
+       resistor into units made the same run finish, so the body capacitance that the kit's model
+       lumps at the ends of a very long segment is the likely cause.
+     - The dividers are strings of one 73.5 um unit, as the layout needs, and the core runs at
+       default tolerances.
+   * - With en low during the supply ramp, va charged to 0.51 V at 6 us and the rings ran until
+       en rose (same run).
+     - The long en pull-up on the pass gate could not follow the 2 us ramp against the Miller
+       capacitor, so the pass device was on while en was low.
+     - An NMOS on va, driven by an en inverter inside each regulator, holds va at vss while en is
+       low. The rings now start only after en.
+   * - The dividers built from 324 units of 30 um made every Newton iteration of the whole circuit
+       2.4 times as costly as the nine-segment divider (core transient at tt, 150 us).
+     - Each unit is one r3_cmc device of the kit with its own evaluation and nodes.
+     - Units of 73.5 um, 132 to a divider, with alpha within 0.0032 of its design value; an
+       iteration now costs 1.8 times the nine-segment divider's.
+   * - At ss the reference ring at code 0 stayed at its balance point for 90 us after va had
+       settled, and without any perturbation its start moved between 270 and 380 us from run to
+       run (whole circuit from zero, en at 10 us).
+     - ngspice's devices are silent in transient, and the slow start of va lets the ring follow its
+       balance point; the ring's small-signal gain at ss, 0 C, code 0 is low, so numerical noise
+       alone starts it late.
+     - The benches add a seeded Gaussian current of 10 pA rms, held for 5 us, at each ring tap, an
+       estimate of the tap stage's shot noise. The reference ring then starts about 265 us after
+       en at ss, and the code search and fixed runs wait 400 us at ss.
+   * - The first sharpening inverters of the new shifter, minimum devices of L 0.13 um, left
+       sharp2 at 0.25 V while the ring tap rose at ss, 0 C (``make ring-ls CORNER=ss``).
+     - The kit's reverse short-channel effect makes the shortest PMOS very weak: 2 nA at ss with
+       0.41 V of drive, against 8 nA at L 0.5 um.
+     - PMOS L 0.5 um against NMOS L 0.13 um, which balances the two within a factor of two at every
+       corner.
+   * - The shifter's latch pull-downs of W 1 um leaked 7.6 nA each at ff, 70 C, 1.3 V.
+     - They were sized for the old slow edge, 30 times stronger than the tail limiter at ff.
+     - W 0.15 um, L 0.5 um, still ten times the tail at ss and ff, leaking 3.3 nA.
+   * - The ring with its shifter stopped with "timestep too small" at ss, first naming the en node
+       (``make ring-ls CORNER=ss``).
+     - Not fully found. It followed a PMOS on latch_b whose gate was en.
+     - That PMOS is gone; the cross-coupled PMOS pulls latch_b high through the tail while en is
+       low, and the NMOS on latch holds the output low.
+   * - The option set with chgtol 1e-15 stopped with "timestep too small" 672 us into a
+       whole-circuit run at ss ("trouble with node ibias").
+     - Not found.
+     - chgtol 1e-16 with trtol 2, which ran the same case through 900 us; its ring frequency is
+       within 0.02 % of the tight options at every corner (``make ring-ls``).
+   * - The extracted reference ring ran about 2.5 times slower than its schematic, and the code
+       search found only one period in a 75 us window (``signoff sim`` trim at tt on the
+       extracted core, first layout).
+     - The ring stage nodes of the reference ring carry 25 to 38 fF of wiring, half of it to
+       their neighbours, against about 16 fF on the sensor ring, because the stage outputs run
+       through the shared routing channels.
+     - Not fixed yet. ``signoff/kadrix.toml`` keeps the schematic core until the rings are wired
+       locally and alike; the drawn core is signed off alone in ``signoff/kadrix_core.toml``.
+   * - When en rose during the supply ramp, va overshot to about 0.75 V and the rings ran far
+       above their frequency, so a 150 us run took many minutes (power bench with en at 1 us).
+     - The OTA and the Miller capacitor start from the ramp with the pass gate low.
+     - Not fixed. The benches raise en after the ramp, and the case stands in ``signoff/pending``.

@@ -21,12 +21,14 @@ $(LAYOUT_BUILD)/kadrix_core.gds: layout/kadrix_core.tcl layout/rhigh_layers.py
 	$(PYTHON_EXE) layout/rhigh_layers.py $(LAYOUT_BUILD)/kadrix_core_magic.gds $@
 
 # Write one LVS schematic with every subcircuit and the block lines inlined
+# The schematics' estimated wire loads (cparasitic) are left out, because the
+# layout draws wires, not capacitors, and extraction supplies their load.
 layout-schematic: $(LAYOUT_BUILD)/kadrix_core.spice
 
 $(LAYOUT_BUILD)/kadrix_core.spice: spice/kadrix_core.spice spice/kadrix_core_blocks.inc build/xschem/kadrix_bias.spice build/xschem/kadrix_reg.spice build/xschem/kadrix_ring.spice
 	@mkdir -p $(LAYOUT_BUILD)
-	cat build/xschem/kadrix_bias.spice build/xschem/kadrix_reg.spice build/xschem/kadrix_ring.spice > $@.tmp
-	awk '/^\.include kadrix_core_blocks\.inc/ { while ((getline line < "spice/kadrix_core_blocks.inc") > 0) print line; next } { print }' spice/kadrix_core.spice >> $@.tmp
+	cat build/xschem/kadrix_bias.spice build/xschem/kadrix_reg.spice build/xschem/kadrix_ring.spice | grep -v ' cparasitic ' > $@.tmp
+	awk '/^\.include kadrix_core_blocks\.inc/ { while ((getline line < "spice/kadrix_core_blocks.inc") > 0) print line; next } { print }' spice/kadrix_core.spice | grep -v ' cparasitic ' >> $@.tmp
 	mv $@.tmp $@
 
 # Picture of the layout for the documents

@@ -30,7 +30,8 @@ RING_LS_NAMES := ring_frequency output_frequency edges_per_period charge_vdd cha
 .PHONY: ring-ls
 
 # Run the ring with its shifter and buffer at one corner
-# TOLERANCE=default replaces the bench's tight options with ngspice's defaults.
+# TOLERANCE=default replaces the options with ngspice's defaults, TOLERANCE=tight
+# with the first circuit's chgtol 1e-17, for comparing frequencies.
 ring-ls: build/xschem/kadrix_ring.spice build/xschem/kadrix_ls.spice
 	@test -n "$(RING_LS_LIBS)" || { echo "ring-ls: CORNER must be tt, ss or ff"; exit 1; }
 	rm -rf $(RING_LS_RUN)
@@ -43,7 +44,8 @@ ring-ls: build/xschem/kadrix_ring.spice build/xschem/kadrix_ls.spice
 	  echo ".temp $(RING_LS_TEMP_$(CORNER))"; \
 	  echo ".param vdd=$(RING_LS_VDD) va=$(RING_LS_VA) t_active=$(RING_LS_ACTIVE)"; \
 	  echo ".csparam vdd=$(RING_LS_VDD) va=$(RING_LS_VA) t_active=$(RING_LS_ACTIVE)"; \
-	  if [ "$(TOLERANCE)" = default ]; then echo ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14"; fi; \
+	  if [ "$(TOLERANCE)" = default ]; then echo ".option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7"; fi; \
+	  if [ "$(TOLERANCE)" = tight ]; then echo ".option chgtol=1e-17 trtol=7"; fi; \
 	} > $(RING_LS_RUN)/corner.inc
 	@echo "running ngspice in $(RING_LS_RUN), log in ring_ls.log"
 	cd $(RING_LS_RUN) && ngspice -b ring_ls.sp > ring_ls.log 2>&1

@@ -7,3 +7,4 @@ source [file join $root scripts kadrix_search.tcl]
 set vdd [kadrix::env_value SIGNOFF_VDD]
 set folder [kadrix::env_value SIGNOFF_DIR]
 fconfigure stdout -buffering line
+kadrix::set_search_timing [kadrix::env_value SIGNOFF_PROCESS]

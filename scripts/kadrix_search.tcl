@@ -1,28 +1,45 @@
 # KADRIX alpha search on kadrix_analog
 
 namespace eval kadrix {
-    # Reference alpha of each trim code
-    variable alpha_of_code {1.07 1.09 1.11 1.13 1.15 1.17 1.19 1.21}
+    # Reference alpha of each trim code, 132/(123 - 2*code) from the divider units
+    variable alpha_of_code {1.0732 1.0909 1.1092 1.1282 1.1478 1.1681 1.1892 1.2110}
 
-    # Search timing: the first code also covers start-up from en. The rings
-    # run within 0.01 % of their final frequency 280 us after a start from
-    # zero, and within 0.1 % 60 us after a code step (ss and tt, 0 C, code 0
-    # to 1). Each reading starts 45 us after its step, where the first period
-    # is still up to 0.2 % off; the readings only pick the code, and the
-    # fixed runs give fref_drift. The window holds two periods of the slowest
-    # code (24 us at ss, 0 C).
+    # Search timing: the first code also covers start-up from en. At tt and
+    # ff both rings run within 0.1 % of their final frequency 200 us after en
+    # (300 us for the reference at ff), and within 0.1 % 55 to 100 us after a
+    # code step. At ss the reference ring at code 0 leaves its balance point
+    # only about 270 us after en, so the slow process gets 400 us. Each
+    # reading starts 45 us after its step and holds two periods of the
+    # slowest code (33 us at ss, 0 C); the readings only pick the code, and
+    # the fixed runs give fref_drift.
     variable search_first_us 280
     variable search_hold_us 120
     variable search_window_us 75
 
     # Fixed-code runs: the window holds three periods of the slowest sensor
-    # ring (53 us at ss, 0 C) wherever its edges fall
+    # ring (33 us at ss, 0 C) wherever its edges fall
     variable fixed_from_us 280
     variable fixed_stop_us 500
     variable fixed_minimum_periods 3
 
     # Typical flattest code, held where a bench does not search
     variable typical_code 3
+}
+
+# Stretch the start-up windows on the slow process
+proc kadrix::set_search_timing {process} {
+    variable search_first_us
+    variable fixed_from_us
+    variable fixed_stop_us
+    if {$process eq "ss"} {
+        set search_first_us 400
+        set fixed_from_us 400
+        set fixed_stop_us 620
+    } else {
+        set search_first_us 280
+        set fixed_from_us 280
+        set fixed_stop_us 500
+    }
 }
 
 # Step all eight codes inside one transient per insertion and keep the flattest
@@ -39,7 +56,7 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
     foreach temperature $temperatures {
         lappend jobs [list search_${temperature}c $temperature \
             [kadrix::analog_fixture $vdd 10 [kadrix::trim_stepped $vdd $codes $search_first_us $search_hold_us]] \
-            $stop {v(clk_ref) v(clk_sen) v(xanalog.xcore.vb)}]
+            $stop {v(clk_ref) v(clk_sen) v(xcore.vb)}]
     }
     set waves [kadrix::run_transients $folder $jobs]
 
@@ -56,7 +73,7 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
         }
         dict set result ref $temperature $readings
         dict set result sen $temperature [kadrix::clock_frequency $wave v(clk_sen) $vdd [expr {$search_first_us - $search_window_us}] $stop]
-        dict set result vb $temperature [kadrix::window_average [dict get $wave time] [dict get $wave v(xanalog.xcore.vb)] \
+        dict set result vb $temperature [kadrix::window_average [dict get $wave time] [dict get $wave v(xcore.vb)] \
             [expr {($search_first_us - $search_window_us) * 1e-6}] [expr {$stop * 1e-6}]]
     }
     set cold [dict get $result ref [lindex $temperatures 0]]
@@ -74,7 +91,7 @@ proc kadrix::write_search_table {search path} {
     foreach code {0 1 2 3 4 5 6 7} {
         set low [dict get $search ref $cold $code]
         set high [dict get $search ref $hot $code]
-        puts $handle [format "%-5d %-6.2f %-14.3f %-14.3f %+.2f %%" $code [lindex $alpha_of_code $code] \
+        puts $handle [format "%-5d %-6.4f %-14.3f %-14.3f %+.2f %%" $code [lindex $alpha_of_code $code] \
             [expr {$low / 1e3}] [expr {$high / 1e3}] [expr {($high / $low - 1.0) * 100.0}]]
     }
     puts $handle [format "sensor %-6.2f %-14.3f %-14.3f %+.2f %%" 1.00 [expr {[dict get $search sen $cold] / 1e3}] \

@@ -32,19 +32,18 @@ proc kadrix::read_text {path} {
     return $text
 }
 
-# Lines that bring in models, leaf cells and the levels above them
+# Lines that bring in models, leaf cells and the core above them
 proc kadrix::deck_includes {} {
     variable root
     set lines [list \
         ".include [kadrix::env_value SIGNOFF_HEADER]" \
         ".include [kadrix::env_value SIGNOFF_NETLIST]" \
         ".include [file join [kadrix::env_value PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
-        ".include [file join $root spice kadrix_core.spice]" \
-        ".include [file join $root spice kadrix_analog.spice]"]
+        ".include [file join $root spice kadrix_core.spice]"]
     return [join $lines "\n"]
 }
 
-# Supply, bias current and enable for kadrix_analog
+# Supply, bias current and enable for the macro
 # Supplies ramp up in 2 us from a start at zero (uic), because an operating
 # point leaves the rings and level shifters metastable. The bench current
 # comes from a sink with 10 GOhm and 100 fF across it, and logic inputs reach
@@ -59,7 +58,23 @@ proc kadrix::analog_fixture {vdd en_delay_us trim_source} {
         "Ven en_source 0 PWL(0 0 ${en_delay_us}u 0 [expr {$en_delay_us + 0.1}]u $vdd)" \
         "Ren en_source en 10k"]
     lappend lines {*}$trim_source
-    lappend lines "xanalog vdd vddd 0 en ibias trim0 trim1 trim2 clk_ref clk_sen kadrix_analog"
+    lappend lines [kadrix::macro_lines]
+    return [join $lines "\n"]
+}
+
+# kadrix_analog expanded at top level, with noise at the ring taps
+# ngspice's devices are silent in transient, so a ring would sit at its
+# balance point while va rises slowly. Each tap gets a seeded Gaussian current
+# of 10 pA rms held for 5 us, an estimate of the shot noise 2qI of the tap
+# stage's 1.5 nA, and the rings start from it as they would in silicon.
+proc kadrix::macro_lines {} {
+    variable root
+    set lines [list \
+        "Vss vss 0 0" \
+        "xcore vdd vss en ibias trim0 trim1 trim2 osc_ref osc_sen va_ref va_sen kadrix_core" \
+        ".include [file join $root spice kadrix_analog_blocks.inc]" \
+        "Inoise_ref vss osc_ref dc 0 trrandom(2 5u 0 10p 0)" \
+        "Inoise_sen vss osc_sen dc 0 trrandom(2 5u 0 10p 0)"]
     return [join $lines "\n"]
 }
 

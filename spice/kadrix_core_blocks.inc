@@ -11,3 +11,10 @@ xreg_sen vdd vss en vb nbias vss vss vss vdd va_sen kadrix_reg
 * Matched rings
 xring_ref va_ref vss osc_ref kadrix_ring
 xring_sen va_sen vss osc_sen kadrix_ring
+
+* Estimate wire loads of the shared nets
+* vb and nbias cross the centre line to both regulators, about 150 um each.
+xwire_vb vb vss cparasitic C=15f
+xwire_nbias nbias vss cparasitic C=15f
+xwire_va_ref va_ref vss cparasitic C=8f
+xwire_va_sen va_sen vss cparasitic C=8f

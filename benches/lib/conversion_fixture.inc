@@ -2,7 +2,7 @@
 * The conversion bench includes this after the header, the cells and the
 * co-simulation wrapper, once for each temperature.
 
-* Keep the XSPICE bridges from forcing trtol to 1 on the whole circuit
+* Hold trtol at the configuration's value, which XSPICE bridges would set to 1
 .option xtrtol=2
 
 * Supplies and bench current
@@ -57,8 +57,7 @@ Rn14 ncount14 0 10k
 Rn15 ncount15 0 10k
 Rtest test 0 10k
 
-* Macro under test
-xanalog vdd vddd 0 en ibias trim0 trim1 trim2 clk_ref clk_sen kadrix_analog
+* Logic under test, after the macro lines that the bench writes
 xctrl clk_ref clk_sen en rst_n start
 + ncount0 ncount1 ncount2 ncount3 ncount4 ncount5 ncount6 ncount7
 + ncount8 ncount9 ncount10 ncount11 ncount12 ncount13 ncount14 ncount15

@@ -72,10 +72,10 @@ tight tolerances that the SG13G2 level shifters need, and the code searches at f
 | Cell | View | Contents |
 |---|---|---|
 | kadrix_bias | xschem leaf | PMOS input diode for the 5 nA bench current, enabled PMOS mirror, Vb diode (PMOS W 0.5 um, L 5 um) with 1 pF, NMOS bias diode for the OTA tails |
-| kadrix_reg | xschem leaf | five-transistor OTA (NMOS pair in weak inversion), PMOS pass device, rhigh divider with taps for alpha 1.07 to 1.21, transmission-gate selector with the `unity` input, 1 pF Miller capacitor with a 2 MOhm zero resistor, 1 pF decoupling |
+| kadrix_reg | xschem leaf | five-transistor OTA (NMOS pair in weak inversion), PMOS pass device, divider of 132 rhigh units (0.7 um by 73.5 um) with taps for alpha 1.0732 to 1.2110, transmission-gate selector with the `unity` input, 1 pF Miller capacitor with a 14-unit zero resistor, 1 pF decoupling, va held at vss while en is low |
 | kadrix_ring | xschem leaf | five inverters, each pull-up and pull-down a stack of three short devices, 17 fF cap_cmim on every stage |
-| kadrix_ls | xschem leaf | input inverter on va, cross-coupled latch with a limited tail, starved output inverter |
-| kadrix_core | SPICE | bias, both regulators and both rings (`spice/kadrix_core.spice`) |
+| kadrix_ls | xschem leaf | three sharpening inverters on va, cross-coupled latch with a limited tail, starved output inverter; en low clears the latch so the output rests low |
+| kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl` |
 | kadrix_analog | SPICE | kadrix_core, both level shifters, each loading one sg13g2_buf_1 (`spice/kadrix_analog.spice`) |
 | kadrix_ctrl | SystemVerilog | conversion control, `rtl/kadrix_ctrl.sv` |
 
@@ -94,7 +94,7 @@ single long devices the sensor kept only about 0.3 %/K (`doc/failures.rst`).
 | rst_n | input | asynchronous reset, released synchronously in each clock domain |
 | start | input | a rising edge requests a conversion, also during one; it is captured by flops clocked by start itself, so a one-cycle tag pulse is kept |
 | ncount[15:0] | input | reference cycles in the window, sampled at start; 1 to 63 are raised to 64; 0 gives done at once with code 0 |
-| trim[2:0] | input | reference alpha code, 0 for 1.07 up to 7 for 1.21; it goes to the reference regulator directly |
+| trim[2:0] | input | reference alpha code, 0 for 1.0732 up to 7 for 1.2110; it goes to the reference regulator directly |
 | test | input | puts f_ref/16 on ref_test |
 | code[19:0] | output | sensor edges counted in the window, saturating |
 | done | output | high once code is stable; falls at once on a new start edge |
@@ -109,26 +109,62 @@ passed to the sensor domain through a two-flop synchroniser. The sensor domain r
 second synchroniser, and done rises only after the returned window has fallen. A restart keeps the
 old window high until its return has been seen, so the sensor counter never runs on across windows.
 
+### Core layout
+
+`make layout` draws kadrix_core with one Magic Tcl script (`layout/kadrix_core.tcl`) into
+`build/layout/kadrix_core.gds`, adds the rhigh layers that Magic leaves out, and writes the LVS
+schematic. The core is 176.5 um by 224.4 um (39,598 um2, above the 0.03 mm2 budget). Both divider
+strings and both Miller resistors share one field of 0.7 um by 73.5 um units, interleaved unit by
+unit. The regulators are mirrored about the centre line, each OTA input pair split into two halves
+in common centroid, the Vb generator sits on the centre line, the rings lie side by side in one
+orientation with a dummy inverter at each end, and the MIM capacitors lie over the resistor field
+and the rings. `make layout-picture` redraws `doc/kadrix_core_layout.png`.
+
+![kadrix_core layout](doc/kadrix_core_layout.png)
+
+`signoff/kadrix_core.toml` signs off the drawn core alone: drc, lvs, pex, the row core_alpha (the
+reference regulator's Va/Vb at code 3 and the sensor's at unity, on the extracted netlist), and the
+planted fault `tests/faults/layout_tap_short.patch`, a divider tap shorted to its neighbour, which
+lvs catches. The wire estimates (cparasitic) of the schematics are left out of the LVS netlist.
+`signoff/kadrix.toml` still simulates the schematic core, because the extracted ring stages carry
+25 to 38 fF of wiring on the reference ring against about 16 fF on the sensor ring
+(`signoff/pending`).
+
 ## Benches
 
 | Bench | How it runs | Rows |
 |---|---|---|
 | conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
-| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C (280 us for the first, 120 us for each next, each read over its last 75 us), the flattest code kept, then that code at 0, 35 and 70 C (read from 280 to 500 us) | fref_drift |
+| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C (280 us for the first, 400 us at ss, 120 us for each next, each read over its last 75 us), the flattest code kept, then that code at 0, 35 and 70 C (read from 280 to 500 us, 400 to 620 us at ss) | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
-| power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, idle current with en low | power |
+| power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
-| stability | `benches/stability.sp`: both regulators into their rings' averaged loads, every trim code | pm_ref, pm_sen |
+| stability | `benches/stability.sp`: both rings run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code | pm_ref, pm_sen |
+| ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
 
 Every bench but stability starts the circuit from zero with 2 us supply ramps (uic); stability
 starts from its operating point with both rings kicked by `.ic`. Every bench feeds the bench current
 through 10 GOhm and 100 fF, drives logic inputs through 10 kOhm with 100 ns edges, and loads each
-level shifter with one sg13g2_buf_1. The simulations run with gear integration and
-`abstol=1e-15 vntol=1e-7 chgtol=1e-17`, because looser tolerances stop with "timestep too small"
-once the level shifters switch (`doc/failures.rst`). `make alpha-sweep` writes
-`doc/alpha_sweep.rst`.
+level shifter with one sg13g2_buf_1. The whole-circuit benches add a seeded Gaussian current of
+10 pA rms, held for 5 us, at each ring tap. It is an estimate of the tap stage's shot noise, and
+stands in for the device noise that ngspice leaves out of a transient, so that the rings leave
+their balance point as va rises. `make alpha-sweep` writes `doc/alpha_sweep.rst`.
+
+### Simulator options
+
+The configuration sets these options for every simulation; signoff adds the seed and one thread.
+
+| Option | Value | Why |
+|---|---|---|
+| method | gear | the trapezoidal rule stopped with "timestep too small" on a ring alone at tt |
+| reltol | 1e-4 | Newton convergence; 1e-3 stopped with "timestep too small" |
+| abstol | 1e-15 | the rings and bias legs run at nanoamperes |
+| vntol | 1e-7 | sub-threshold swings of 0.22 to 0.5 V |
+| chgtol | 1e-16 | charge truncation tolerance; 1e-15 took a third fewer time points but stopped once at ss, and 1e-17 took 4 % more |
+| trtol | 2 | with chgtol 1e-16, ring frequencies within 0.02 % of chgtol 1e-17 at tt, ss and ff (`make ring-ls`) |
+| xtrtol | 2 | conversion bench only, so that the XSPICE bridges keep trtol at 2 |
 
 ## Documents
 
@@ -137,4 +173,5 @@ once the level shifters switch (`doc/failures.rst`). `make alpha-sweep` writes
 | `doc/design_review.rst` | findings of the plan reviews, with the run that covers each |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
 | `doc/alpha_sweep.rst` | f_ref at every trim code and f_sen at 0 and 70 C, typical schematic |
+| `doc/kadrix_core_layout.png` | the drawn core |
 | `signoff/pending` | every unmet row and every part not built yet |
