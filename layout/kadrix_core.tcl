@@ -145,28 +145,44 @@ proc inverter {type in out stage} {
     if {$stage eq "dummy"} { set in $rail; set out $rail; set a $rail; set b $rail } else { set a ${stage}_[lindex $mid 0]; set b ${stage}_[lindex $mid 1] }
     return [list $type $w $l $rail $a $in $type $w $l $a $b $in $type $w $l $b $out $in]
 }
+# Turn a device list end for end
+proc mirror {devices} {
+    set result {}
+    foreach {type w l inner outer gate} $devices { set result [linsert $result 0 $type $w $l $outer $inner $gate] }
+    return $result
+}
 # List a ring row with a dummy inverter at each end, every dummy terminal on the rail
+# The stages are folded in the order 1 5 2 4 3, so that no connection, the
+# feedback included, passes more than one stage. Stages 3 to 5 are mirrored
+# to put their outputs on the side of the stage they drive.
 proc ring {type} {
     set devices [inverter $type x x dummy]
-    set stages {stage1 stage2 stage3 stage4 out}
-    set in out
-    foreach stage $stages {
-        lappend devices {*}[inverter $type $in $stage $stage]
-        set in $stage
+    set inputs {stage1 out stage2 stage1 stage3 stage2 stage4 stage3 out stage4}
+    foreach stage {stage1 out stage2 stage4 stage3} {
+        set stage_devices [inverter $type [dict get $inputs $stage] $stage $stage]
+        if {$stage in {stage3 stage4 out}} { set stage_devices [mirror $stage_devices] }
+        lappend devices {*}$stage_devices
     }
     lappend devices {*}[inverter $type x x dummy]
     return $devices
 }
 
 # Place a segment of devices on one well
-proc segment {row block bulk devices x0 dir} {
+# With a pitch, each device sits centred in a slot of that width, and each
+# group of devices is followed by a spread.
+proc segment {row block bulk devices x0 dir {pitch 0} {group 1} {spread 0}} {
     set x $x0
     set placed {}
+    set count 0
     foreach {type w l inner outer gate} $devices {
         set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
         set info [measure $model $w $l]
         set width [dict get $info width]
-        if {$dir > 0} {
+        if {$pitch > 0} {
+            set left [expr {$x + ($pitch - $::gap - $width) / 2}]; set x [expr {$x + $pitch}]
+            if {[incr count] % $group == 0} { set x [expr {$x + $spread}] }
+            set nets [list [net $block $inner] [net $block $outer]]
+        } elseif {$dir > 0} {
             set left $x; set x [expr {$x + $width + $::gap}]
             set nets [list [net $block $inner] [net $block $outer]]
         } else {
@@ -212,15 +228,114 @@ segment pmos ref vdd $reg_pmos [expr {-$edge_p}] -1
 segment pmos sen vdd $reg_pmos $edge_p 1
 set ring_p [ring p]
 set ring_n [ring n]
-set ring_width [expr {max([span $ring_p], [span $ring_n])}]
+
+# Align the ring rows device by device
+# Both rows share one pitch, so each stage node runs on one Metal2 column
+# through both rows, over the drain of its PMOS driver. The pitch leaves
+# 0.26 um between neighbouring PMOS drain pads, enough for Activ and Metal1.
+# Stages sit 1.2 um further apart, because the folded order puts two drain
+# columns at some stage boundaries, and closer columns couple the nodes.
+set ring_shape [measure sg13_lv_pmos 0.15 0.8]
+set ring_cell [dict get $ring_shape width]
+set ring_drain [expr {[dict get $ring_shape Sx] - [dict get $ring_shape Dx]}]
+set ring_pitch [snap [expr {$ring_drain + 0.56}]]
+set ring_spread 1.2
+set ring_slots [expr {[llength $ring_p] / 6}]
+set ring_width [expr {($ring_slots - 1) * $ring_pitch + $ring_cell + ($ring_slots / 3 - 1) * $ring_spread}]
 foreach block {ring_ref ring_sen} side {-1 1} {
-    set left [expr {$side < 0 ? -$well_gap / 2 - $ring_width : $well_gap / 2}]
-    segment ring_pmos $block va $ring_p $left 1
-    segment ring_nmos $block vss $ring_n $left 1
+    set left [snap [expr {$side < 0 ? -$well_gap / 2 - $ring_width : $well_gap / 2}]]
+    set start [expr {$left + ($ring_cell + $gap - $ring_pitch) / 2}]
+    segment ring_pmos $block va $ring_p $start 1 $ring_pitch 3 $ring_spread
+    set ring_devices($block,ring_pmos) [lindex $segments(ring_pmos) end 1]
+    segment ring_nmos $block vss $ring_n $start 1 $ring_pitch 3 $ring_spread
+    set ring_devices($block,ring_nmos) [lindex $segments(ring_nmos) end 1]
+}
+
+# Plan the local wiring of each ring node
+# A node rises on a Metal2 column over the drain of its PMOS driver, and
+# Metal2 straps at gate level tie the gates it drives. Where the driven stage
+# is the neighbour, the straps run to the drain column. A node that passes a
+# stage reaches a gate column at that stage through Metal1 under channel R.
+# Where another drain column cuts the NMOS gate level, the NMOS straps take a
+# column on the far side of their stage instead.
+set ring_gate [expr {[dict get $ring_shape Sx] - [dict get $ring_shape Gx]}]
+# Find the net of a PMOS contact at x
+proc contact_net {contacts x} {
+    foreach contact $contacts {
+        if {abs([lindex $contact 0] - $x) < 0.01} { return [lindex $contact 1] }
+    }
+    return ""
+}
+set ring_nodes {}
+foreach block {ring_ref ring_sen} {
+    set rail [net $block va]
+    set contacts {}
+    set gates {}
+    foreach device $ring_devices($block,ring_pmos) {
+        lassign $device model w l left lnet rnet gnet
+        lappend contacts [list [expr {$left + [dict get $ring_shape Dx]}] $lnet] [list [expr {$left + [dict get $ring_shape Sx]}] $rnet]
+        dict lappend gates $gnet [expr {$left + [dict get $ring_shape Gx]}]
+    }
+    set drains {}
+    foreach stage {stage1 stage2 stage3 stage4 out} {
+        set node [net $block $stage]
+        foreach contact $contacts {
+            if {[lindex $contact 1] eq $node} { dict set drains $node [lindex $contact 0] }
+        }
+    }
+    set links {}
+    dict for {node drive} $drains {
+        set gate_list [lsort -real [dict get $gates $node]]
+        set side [expr {[lindex $gate_list 0] > $drive ? 1 : -1}]
+        set near [expr {$side > 0 ? [lindex $gate_list 0] : [lindex $gate_list end]}]
+        set far [expr {$side > 0 ? [lindex $gate_list end] : [lindex $gate_list 0]}]
+        set plan [dict create block $block node $node drive $drive island [lindex $gate_list 1] links {}]
+        if {abs($near - $drive) < $ring_pitch} {
+            dict set plan pmos_strap [list $drive $far]
+            dict set plan nmos_strap [list $drive $far]
+            dict set plan rises [list [list $drive nmos_drain pmos_gate]]
+            set crossed 0
+            dict for {other x} $drains {
+                if {$other ne $node && ($x - $drive) * ($x - $far) < 0} { set crossed 1 }
+            }
+            if {$crossed} {
+                set outer [expr {$far + $side * $ring_gate}]
+                if {[contact_net $contacts $outer] ne $rail} { error "ring: no rail beside the gates of $node" }
+                dict set plan pmos_strap [list $drive $outer]
+                dict set plan nmos_strap [list $outer $near]
+                dict lappend plan rises [list $outer nmos_gate pmos_gate]
+            }
+        } else {
+            set edge [expr {$near - $side * $ring_gate}]
+            set column [expr {[contact_net $contacts $edge] eq $rail ? $edge : [lindex $gate_list 1]}]
+            set strap [list [expr {min($column, $near, $far)}] [expr {max($column, $near, $far)}]]
+            dict set plan pmos_strap $strap
+            dict set plan nmos_strap $strap
+            dict set plan rises [list [list $drive nmos_drain pmos_drain] [list $column nmos_gate pmos_gate]]
+            lappend links [list [expr {min($drive, $column)}] [expr {max($drive, $column)}] $node]
+        }
+        dict set plans $node $plan
+    }
+
+    # Give overlapping links their own Metal1 tracks
+    set ends {}
+    foreach link [lsort -real -index 0 $links] {
+        lassign $link a b node
+        set track -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] < $a - 0.5} { set track $i; break }
+        }
+        if {$track < 0} { set track [llength $ends]; lappend ends 0 }
+        lset ends $track $b
+        dict set plans $node links [list [list $a $b $track]]
+    }
+    foreach stage {stage1 stage2 stage3 stage4 out} { lappend ring_nodes [dict get $plans [net $block $stage]] }
 }
 
 # Collect the row terminals
 # Each is a channel, the side it comes from, a layer, a net, x, its row and its kind.
+# The ring rows give only their strips and dummy gates, because their rails
+# meet the strip in Metal1 and their nodes are wired locally.
 set terminals {}
 set straps {}
 set row_below {nmos F pmos P ring_nmos G ring_pmos R}
@@ -231,16 +346,21 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
         set first [lindex $devices 0 3]
         lappend terminals [list [dict get $row_below $row] above metal2 $bulk [expr {$first - 0.6}] $row strip]
         set previous {}
+        set ring [string match ring_* $row]
         foreach device $devices {
             lassign $device model w l left lnet rnet gnet
             set info [measure $model $w $l]
             set lx [expr {$left + [dict get $info Dx]}]
             set rx [expr {$left + [dict get $info Sx]}]
             set gx [expr {$left + [dict get $info Gx]}]
-            lappend terminals [list [dict get $row_below $row] above metal2 $lnet $lx $row ds]
-            lappend terminals [list [dict get $row_below $row] above metal2 $rnet $rx $row ds]
-            lappend terminals [list [dict get $row_above $row] below metal2 $gnet $gx $row [list gate [dict get $info Gy]]]
-            if {$previous ne "" && [lindex $previous 1] eq $lnet} {
+            if {!$ring} {
+                lappend terminals [list [dict get $row_below $row] above metal2 $lnet $lx $row ds]
+                lappend terminals [list [dict get $row_below $row] above metal2 $rnet $rx $row ds]
+            }
+            if {!$ring || $gnet eq $bulk} {
+                lappend terminals [list [dict get $row_above $row] below metal2 $gnet $gx $row [list gate [dict get $info Gy]]]
+            }
+            if {$previous ne "" && [lindex $previous 1] eq $lnet && !($ring && $lnet eq $bulk)} {
                 lappend straps [list $row [lindex $previous 0] $lx $lnet]
             }
             set previous [list $rx $rnet]
@@ -366,14 +486,13 @@ set cap_y [expr {[row_base 1] + $unit_h / 2}]
 foreach cx {-58 -29 0 29 58} top {ref.miller va_ref vb va_sen sen.miller} bottom {va_ref vss vss vss va_sen} {
     lappend caps [list $cx $cap_y $big $top $bottom F]
 }
+
+# Put each ring capacitor beside the middle gate its node drives
+# Its top plate drops onto the PMOS gate strap there, and only the bottom
+# plate reaches channel T.
 set small 3.3
-foreach block {ring_ref ring_sen} side {-1 1} {
-    set left [expr {$side < 0 ? -$well_gap / 2 - $ring_width : $well_gap / 2}]
-    set index 0
-    foreach stage {stage1 stage2 stage3 stage4 out} {
-        lappend caps [list [expr {$left + 5 + 6.2 * $index}] ring $small [net $block $stage] vss T]
-        incr index
-    }
+foreach plan $ring_nodes {
+    lappend caps [list [expr {[dict get $plan island] + 1.2}] ring $small [dict get $plan node] vss T]
 }
 
 # Put a capacitor stub on a free column gap
@@ -387,7 +506,9 @@ foreach cap $caps {
         set xi [snap [expr {$cx - 1.2}]]; set xt [snap [expr {$cx + 1.2}]]
     }
     lappend cap_stubs [list $xi $xt]
-    lappend terminals [list $channel below metal4 $top $xi cap [list [llength $cap_stubs] top]]
+    if {$cy ne "ring"} {
+        lappend terminals [list $channel below metal4 $top $xi cap [list [llength $cap_stubs] top]]
+    }
     lappend terminals [list $channel below metal4 $bottom $xt cap [list [llength $cap_stubs] bottom]]
 }
 
@@ -396,7 +517,7 @@ foreach t $terminals { dict incr count [lindex $t 3] }
 set local {}
 foreach s $straps {
     set n [lindex $s 3]
-    if {[dict get $count $n] == 2} { lappend local $n }
+    if {![dict exists $count $n] || [dict get $count $n] == 2} { lappend local $n }
 }
 set routed {}
 foreach t $terminals {
@@ -411,6 +532,7 @@ foreach t $routed {
     dict lappend xs $n $x
     if {$layer eq "metal4"} { lappend taken $x }
 }
+foreach plan $ring_nodes { lappend taken [dict get $plan island] }
 set columns {}
 foreach n [lsort [dict keys $sides]] {
     if {[llength [lsort -unique [dict get $sides $n]]] < 2} continue
@@ -490,7 +612,7 @@ proc track_y {channel side n} {
     if {$side eq "above"} { set y [expr {$y + 0.6 * $::tracks($channel,below) + 0.3}] }
     return [snap $y]
 }
-set ring_cap_y [expr {$channel_base(T) - 4.5}]
+set ring_cap_y [expr {$row_base(ring_pmos) + [dict get $ring_shape Gy] - $small / 2 - 1.8}]
 
 # Draw the transistor rows, straps, taps and wells
 puts "kadrix_core: drawing rows"
@@ -505,9 +627,15 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
             box values [format %.3fum $left] [format %.3fum $y0] [format %.3fum $left] [format %.3fum $y0]
             magic::gencell sg13g2::$model m[incr index] w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 topc 1 botc 0
             set info [measure $model $w $l]
-            foreach terminal {D S} {
+            foreach terminal {D S} netname [list $lnet $rnet] {
                 set px [expr {$left + [dict get $info ${terminal}x]}]
-                rect metal1 [expr {$px - 0.15}] [expr {$yv - 0.15}] [expr {$px + 0.15}] [expr {$y0 + [dict get $info ${terminal}y]}]
+                set top [expr {$y0 + [dict get $info ${terminal}y]}]
+                # Drop a ring rail straight onto the tap strip
+                if {[string match ring_* $row] && $netname eq $bulk} {
+                    rect metal1 [expr {$px - 0.15}] [expr {$y0 - 0.85}] [expr {$px + 0.15}] $top
+                    continue
+                }
+                rect metal1 [expr {$px - 0.15}] [expr {$yv - 0.15}] [expr {$px + 0.15}] $top
                 via 1 $px $yv
             }
         }
@@ -528,6 +656,48 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
 foreach s $straps {
     lassign $s row x1 x2
     hwire metal2 [expr {$row_base($row) - 0.35}] $x1 $x2
+}
+
+# Draw the ring nodes
+puts "kadrix_core: drawing the ring nodes"
+set ring_y(nmos_drain) [expr {$row_base(ring_nmos) - 0.35}]
+set ring_y(pmos_drain) [expr {$row_base(ring_pmos) - 0.35}]
+set ring_y(nmos_gate) [expr {$row_base(ring_nmos) + [dict get [measure sg13_lv_nmos 0.15 0.2] Gy]}]
+set ring_y(pmos_gate) [expr {$row_base(ring_pmos) + [dict get $ring_shape Gy]}]
+set link_y [expr {$channel_base(R) + [channel_height R] / 2 - 0.25}]
+foreach plan $ring_nodes {
+    foreach key {block node drive island rises links} { set $key [dict get $plan $key] }
+    foreach device $ring_devices($block,ring_nmos) {
+        lassign $device model w l left lnet rnet gnet
+        set info [measure $model $w $l]
+        foreach netname [list $lnet $rnet] terminal {D S} {
+            if {$netname ne $node} continue
+            set x [expr {$left + [dict get $info ${terminal}x]}]
+            hwire metal2 $ring_y(nmos_drain) [expr {min($x - 0.15, $drive - 0.1)}] [expr {max($x + 0.15, $drive + 0.1)}]
+        }
+    }
+    foreach row {nmos pmos} {
+        lassign [lsort -real [dict get $plan ${row}_strap]] a b
+        hwire metal2 $ring_y(${row}_gate) [expr {$a - 0.1}] [expr {$b + 0.1}] 0.1
+    }
+    foreach rise $rises {
+        lassign $rise x from to
+        set low [expr {$ring_y($from) - ([string match *drain $from] ? 0.15 : 0.1)}]
+        set high [expr {$ring_y($to) + ([string match *drain $to] ? 0.15 : 0.1)}]
+        vwire metal2 $x $low $high
+    }
+    foreach link $links {
+        lassign $link a b track
+        set y [expr {$link_y + 0.5 * $track}]
+        via 1 $a $y
+        via 1 $b $y
+        hwire metal1 $y $a $b 0.1
+    }
+    via 2 $island $ring_y(pmos_gate)
+    via 3 $island $ring_y(pmos_gate)
+    pad metal3 $island $ring_y(pmos_gate) 0.2
+    pad metal4 $island $ring_y(pmos_gate) 0.2
+    set ring_port($node) [list $island $ring_y(pmos_gate)]
 }
 
 # Place the capacitor stubs above each plate
@@ -638,10 +808,14 @@ foreach cap $caps stubs $cap_stubs yi $cap_island {
     via 4 $xt $yi
 }
 
-# Label the ports on their columns or tracks
+# Label the ports on their columns, tracks or ring islands
 set port_index 0
 foreach name {vdd vss en ibias trim0 trim1 trim2 osc_ref osc_sen va_ref va_sen} {
-    if {[dict exists $columns $name]} {
+    if {[info exists ring_port($name)]} {
+        lassign $ring_port($name) x y
+        pad metal3 $x $y 0.2
+        label $name c metal3
+    } elseif {[dict exists $columns $name]} {
         set cx [dict get $columns $name]
         set ys [lsort -real [dict get $column_tracks $name]]
         set ty [lindex $ys end]
