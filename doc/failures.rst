@@ -191,8 +191,14 @@ that was kept. Figures name the run that showed them.
      - The ring stage nodes of the reference ring carry 25 to 38 fF of wiring, half of it to
        their neighbours, against about 16 fF on the sensor ring, because the stage outputs run
        through the shared routing channels.
-     - Not fixed yet. ``signoff/kadrix.toml`` keeps the schematic core until the rings are wired
-       locally and alike; the drawn core is signed off alone in ``signoff/kadrix_core.toml``.
+     - Each stage node now rises on a Metal2 column over its drain and is strapped to the next
+       stage's gates inside the ring row, in the stage order 1 5 2 4 3 so that no link passes more
+       than one stage, and both rings are drawn from one plan. Every ring node carries 5.5 to
+       6.8 fF, and the rings agree within 2 % (``signoff extract``). ``signoff/kadrix.toml`` still
+       simulates the schematic core.
+   * - drc failed M3.d and M4.d (minimum area) on the ring via stacks of the reworked rings.
+     - Pads of 0.3 um left the Metal3 and Metal4 shapes under 0.144 um2.
+     - Pads of 0.4 um.
    * - When en rose during the supply ramp, va overshot to about 0.75 V and the rings ran far
        above their frequency, so a 150 us run took many minutes (power bench with en at 1 us).
      - The OTA and the Miller capacitor start from the ramp with the pass gate low.

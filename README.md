@@ -21,27 +21,34 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from `signoff run signoff/kadrix.toml` on a clean clone (`.ci/run`, 3553 s
-of wall time on 8 cores), on the schematic view with estimated wire loads and junction areas. No
-layout exists yet, so no figure is from an extracted netlist.
+The figures below come from `signoff sim signoff/kadrix.toml BENCH --corner C` runs of the present
+circuit, one bench at one corner, on the schematic view with estimated wire loads and junction areas.
+A blank cell was not run since the circuit changed; CI runs every row at every corner. The drawn
+core is signed off alone in `signoff/kadrix_core.toml` (drc, lvs, pex, core_alpha, the layout fault:
+SIGNOFF PASS); no row of the main configuration is taken from the extracted core yet.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| fref_drift | at most 5 % | 2.49 % (code 3) | 2.00 % (code 3) | 2.31 % | trim |
-| sensitivity | at least 0.3 %/K | 0.570 %/K | 0.671 %/K | 0.457 %/K | sensitivity |
-| power | at most 200 nW | 103.8 nW | | | power |
-| settle | at most 500 us | | 218.8 us | | settle |
-| pm_ref | at least 45 deg | 75.0 deg | 76.1 deg | 73.7 deg | stability |
-| pm_sen | at least 45 deg | 73.7 deg | 76.4 deg | 71.0 deg | stability |
-| conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 LSB | rise 9 LSB, code 25 at 70 C | rise 11 LSB, code 39 at 70 C | conversion |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.14 C | 0.24 C | 0.42 C | supply |
-| ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
+| power | at most 200 nW | 93.7 nW | | | power |
+| settle | at most 500 us | | 271.4 us | | settle |
+| pm_ref | at least 45 deg | 76.4 deg | | | stability |
+| pm_sen | at least 45 deg | 75.1 deg | | | stability |
+| core_alpha (kadrix_core) | at most 0.8 % | 0.128 % | 0.495 % | 0.219 % | core_alpha, extracted |
 
-The power bench reads 86.5 nA at tt: bias 15.4 nA, the regulators 27.9 and 22.3 nA with their rings,
-the level shifters 12.5 and 8.5 nA, and the clock buffers 3.0 nA apart; with en low the macro draws
-12.6 nA. The OTA tail nodes sit at 293 mV (tt), 285 mV (ss) and 294 mV (ff), which is the tail
-headroom, and the pass gates at 0.91 and 0.92 V at tt (stability bench). The alpha sweep at tt is in
-`doc/alpha_sweep.rst`: the flattest code is 3 of 0 to 7, with Vb at 331 mV at 0 C and 278 mV at 70 C.
+The power bench reads 78.1 nA at tt: bias 15.4 nA, the regulators 27.5 and 22.2 nA with their rings
+(5.0 and 1.7 nA), the level shifters 8.1 and 5.0 nA, and the clock buffers 2.6 nA apart. With en
+low the macro draws 10.0 nA: 5.1 nA in the bias cell (the bench current's input leg), 0.25 and
+0.27 nA in the regulators, nothing measurable in the rings, and 2.2 nA in each level shifter. The
+OTA tail nodes sit at 292 mV and the pass gates at 0.91 and 0.93 V at tt (stability bench). The
+rings leave their balance point from the seeded tap noise: at ss both are within 1 % of their final
+frequency 227 to 271 us after en. `make ring-ls` gives the shifter's charge per ring cycle:
+
+| Corner | Ring | Charge from vdd | Charge from va | Current with en low | Points per period |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C, va 0.35 V | 138.0 kHz | 56.9 fC | 0.7 fC | 2.2 nA | 752 |
+| ss, 1.1 V, 0 C, va 0.40 V | 33.7 kHz | 50.0 fC | | 0.35 nA | 852 |
+| ff, 1.3 V, 70 C, va 0.25 V | 327 kHz | 143.1 fC | | 17.0 nA | 653 |
+
 The rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
 
 ## Getting started
@@ -60,10 +67,11 @@ On a fresh machine, two commands cover the common cases:
 
 `bash .ci/run` runs what CI runs: it installs missing Debian packages, builds everything from
 source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
-`N passed, N failed` last. A whole CI run takes about an hour on 8 cores (3553 s), above the 30-minute
-aim: each of about fifty whole-circuit transients costs some 500 time points a ring period at the
-tight tolerances that the SG13G2 level shifters need, and the code searches at ff take about
-50 minutes of wall time while sharing the cores (`doc/failures.rst`).
+`N passed, N failed` last, after its wall time and the CPU time of its children. A whole CI run
+takes about an hour on 8 cores, above the 30-minute aim: each whole-circuit transient still costs
+about 500 time points a reference period, each dearer than before because of the divider units
+(`signoff/pending`, `doc/failures.rst`). `make conversion` prints its progress every 200 us of
+simulated time; it takes about 20 minutes of wall time at tt.
 
 `make help` lists every target.
 
@@ -113,7 +121,7 @@ old window high until its return has been seen, so the sensor counter never runs
 
 `make layout` draws kadrix_core with one Magic Tcl script (`layout/kadrix_core.tcl`) into
 `build/layout/kadrix_core.gds`, adds the rhigh layers that Magic leaves out, and writes the LVS
-schematic. The core is 176.5 um by 224.4 um (39,598 um2, above the 0.03 mm2 budget). Both divider
+schematic. The core covers 38,116 um2, above the 0.03 mm2 budget. Both divider
 strings and both Miller resistors share one field of 0.7 um by 73.5 um units, interleaved unit by
 unit. The regulators are mirrored about the centre line, each OTA input pair split into two halves
 in common centroid, the Vb generator sits on the centre line, the rings lie side by side in one
@@ -126,9 +134,8 @@ and the rings. `make layout-picture` redraws `doc/kadrix_core_layout.png`.
 reference regulator's Va/Vb at code 3 and the sensor's at unity, on the extracted netlist), and the
 planted fault `tests/faults/layout_tap_short.patch`, a divider tap shorted to its neighbour, which
 lvs catches. The wire estimates (cparasitic) of the schematics are left out of the LVS netlist.
-`signoff/kadrix.toml` still simulates the schematic core, because the extracted ring stages carry
-25 to 38 fF of wiring on the reference ring against about 16 fF on the sensor ring
-(`signoff/pending`).
+Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, alike in both rings.
+`signoff/kadrix.toml` still simulates the schematic core (`signoff/pending`).
 
 ## Benches
 
