@@ -1,12 +1,11 @@
 KADRIX core regulator ratios
 
 * Level shifter input stage, the load each ring sees
-* The latch input device keeps its gate on the ring output but has its drain
-* on vss, so the shifter's stiff latch stays out of this short run.
+* The tap drives only the shifter's first sharpening inverter, whose output
+* is left unloaded in this short run.
 .subckt ls_input va vss in
-XM1 in_b in va va sg13_lv_pmos w=0.15u l=1u ng=1 m=1
-XM2 in_b in vss vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1
-XM3 vss in vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM1 sharp1 in va va sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+XM2 sharp1 in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 .ends
 
 * Supplies, bench current and inputs
