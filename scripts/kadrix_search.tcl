@@ -26,19 +26,26 @@ namespace eval kadrix {
     variable typical_code 3
 }
 
-# Stretch the start-up windows on the slow process
+# Fit the windows to the process
+# At ff the rings run within 0.1 % 120 us after en and 45 to 75 us after a
+# code step, and two periods of the slowest code take under 20 us, so the
+# fast process gets shorter windows and costs less.
 proc kadrix::set_search_timing {process} {
     variable search_first_us
+    variable search_hold_us
+    variable search_window_us
     variable fixed_from_us
     variable fixed_stop_us
-    if {$process eq "ss"} {
-        set search_first_us 400
-        set fixed_from_us 400
-        set fixed_stop_us 620
-    } else {
-        set search_first_us 280
-        set fixed_from_us 280
-        set fixed_stop_us 500
+    switch -- $process {
+        ss {
+            lassign {400 120 75 400 620} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+        }
+        ff {
+            lassign {240 90 50 240 400} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+        }
+        default {
+            lassign {280 120 75 280 500} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+        }
     }
 }
 
