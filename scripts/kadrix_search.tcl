@@ -4,22 +4,18 @@ namespace eval kadrix {
     # Reference alpha of each trim code, 132/(123 - 2*code) from the divider units
     variable alpha_of_code {1.0732 1.0909 1.1092 1.1282 1.1478 1.1681 1.1892 1.2110}
 
-    # Search timing: the first code also covers start-up from en. At tt and
-    # ff both rings run within 0.1 % of their final frequency 200 us after en
-    # (300 us for the reference at ff), and within 0.1 % 55 to 100 us after a
-    # code step. At ss the reference ring at code 0 leaves its balance point
-    # only about 270 us after en, so the slow process gets 400 us. Each
-    # reading starts 45 us after its step and holds two periods of the
-    # slowest code (33 us at ss, 0 C); the readings only pick the code, and
-    # the fixed runs give fref_drift.
-    variable search_first_us 280
-    variable search_hold_us 120
-    variable search_window_us 75
+    # Search timing, set for each process by set_search_timing: the first
+    # code also covers start-up from en, and each reading ends its code's
+    # hold. The readings only pick the code, and the fixed runs give
+    # fref_drift.
+    variable search_first_us 240
+    variable search_hold_us 100
+    variable search_window_us 50
 
     # Fixed-code runs: the window holds three periods of the slowest sensor
     # ring (33 us at ss, 0 C) wherever its edges fall
-    variable fixed_from_us 280
-    variable fixed_stop_us 500
+    variable fixed_from_us 240
+    variable fixed_stop_us 420
     variable fixed_minimum_periods 3
 
     # Typical flattest code, held where a bench does not search
@@ -27,9 +23,9 @@ namespace eval kadrix {
 }
 
 # Fit the windows to the process
-# At ff the rings run within 0.1 % 120 us after en and 45 to 75 us after a
-# code step, and two periods of the slowest code take under 20 us, so the
-# fast process gets shorter windows and costs less.
+# At tt the rings run within 0.1 % 185 us after en and 55 us after a one-code
+# step, at ff 120 us and 45 us, and two periods of the slowest code take under
+# 22 us. The slow process waits for its late reference start.
 proc kadrix::set_search_timing {process} {
     variable search_first_us
     variable search_hold_us
@@ -44,7 +40,7 @@ proc kadrix::set_search_timing {process} {
             lassign {240 90 50 240 400} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
         default {
-            lassign {280 120 75 280 500} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+            lassign {240 100 50 240 420} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
     }
 }

@@ -142,7 +142,7 @@ Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, ali
 | Bench | How it runs | Rows |
 |---|---|---|
 | conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
-| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C (280 us for the first and 120 us for each next, each read over its last 75 us; 400, 120 and 75 us at ss; 240, 90 and 50 us at ff), the flattest code kept, then that code at 0, 35 and 70 C (read from 280 to 500 us, 400 to 620 us at ss, 240 to 400 us at ff) | fref_drift |
+| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C (240 us for the first and 100 us for each next, each read over its last 50 us; 400, 120 and 75 us at ss; 240, 90 and 50 us at ff), the flattest code kept, then that code at 0, 35 and 70 C (read from 240 to 420 us, 400 to 620 us at ss, 240 to 400 us at ff) | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
