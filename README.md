@@ -68,9 +68,9 @@ On a fresh machine, two commands cover the common cases:
 `bash .ci/run` runs what CI runs: it installs missing Debian packages, builds everything from
 source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
 `N passed, N failed` last, after its wall time and the CPU time of its children. A whole CI run
-takes about an hour on 8 cores, above the 30-minute aim: each whole-circuit transient still costs
-about 500 time points a reference period, each dearer than before because of the divider units
-(`signoff/pending`, `doc/failures.rst`). `make conversion` prints its progress every 200 us of
+takes well over an hour on 8 cores, far above the 30-minute aim: each whole-circuit transient still
+costs about 500 time points a reference period, each dearer than before because of the divider
+units, and the code searches at ff are the longest runs (`signoff/pending`, `doc/failures.rst`). `make conversion` prints its progress every 200 us of
 simulated time; it takes about 20 minutes of wall time at tt.
 
 `make help` lists every target.
@@ -146,7 +146,7 @@ Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, ali
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
-| stability | `benches/stability.sp`: both rings run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code | pm_ref, pm_sen |
+| stability | `benches/stability.sp`: both rings, each loaded by its shifter's va-side inverters, run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code | pm_ref, pm_sen |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
