@@ -14,6 +14,12 @@ ibias ibias 0 5n
 rbias ibias 0 10g
 cbias ibias 0 100f
 
+* Start the operating point with the input diode conducting
+* Behind 10 GOhm the 5 nA sink drives ibias far negative in the first Newton
+* steps, and at ss the operating point then failed and fell back to a wrong
+* transient solution (vb at 151 mV).
+.nodeset v(ibias)={vdd-0.4}
+
 * trim levels, stepped through every code in the ring run (s = 1)
 * Code 0 holds for 100 us from the operating point and every later code for 40 us.
 vtrim0 trim0_static 0 {b0*vdd}

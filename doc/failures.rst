@@ -203,3 +203,11 @@ that was kept. Figures name the run that showed them.
        above their frequency, so a 150 us run took many minutes (power bench with en at 1 us).
      - The OTA and the Miller capacitor start from the ramp with the pass gate low.
      - Not fixed. The benches raise en after the ramp, and the case stands in ``signoff/pending``.
+   * - The stability bench at ss found no unity-gain crossing at six of the eight codes, because
+       its operating point put vb at 151 mV and va at 0.75 V (CI run of commit 0551367).
+     - With the bench current behind 10 GOhm instead of 1 GOhm, the 5 nA sink drove ibias far
+       negative in the first Newton steps; gmin and source stepping failed, and ngspice fell back
+       to a transient operating point that had not settled.
+     - A nodeset of vdd - 0.4 V on ibias. The operating point then converges directly at tt, ss
+       and ff (vb 312, 383 and 220 mV).
+

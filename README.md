@@ -21,18 +21,26 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from `signoff sim signoff/kadrix.toml BENCH --corner C` runs of the present
-circuit, one bench at one corner, on the schematic view with estimated wire loads and junction areas.
-A blank cell was not run since the circuit changed; CI runs every row at every corner. The drawn
-core is signed off alone in `signoff/kadrix_core.toml` (drc, lvs, pex, core_alpha, the layout fault:
-SIGNOFF PASS); no row of the main configuration is taken from the extracted core yet.
+The figures below come from a `.ci/run` on a clean clone of commit 0551367, read from its run
+folders while it was still running; its ff trim, sensitivity and supply figures, its ff conversion
+and its verdict were not read. Later commits shortened the tt and ff windows (the shorter windows
+read the same waveforms within 0.03 % at tt and 0.08 % at ff) and load the stability rings with the
+shifter's va-side input only (tt: 76.3 and 75.1 deg, `signoff sim`). All figures are from the
+schematic view with estimated wire loads and junction areas. The drawn core is signed off alone in
+`signoff/kadrix_core.toml` (SIGNOFF PASS); no row of the main configuration comes from the extracted
+core yet.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
+| fref_drift | at most 5 % | 2.13 % (code 3) | 1.65 % (code 3) | code 3 kept | trim |
+| sensitivity | at least 0.3 %/K | 0.568 %/K | 0.688 %/K | | sensitivity |
 | power | at most 200 nW | 93.7 nW | | | power |
 | settle | at most 500 us | | 271.4 us | | settle |
-| pm_ref | at least 45 deg | 76.4 deg | | | stability |
-| pm_sen | at least 45 deg | 75.1 deg | | | stability |
+| pm_ref | at least 45 deg | 76.3 deg | | 73.1 deg | stability |
+| pm_sen | at least 45 deg | 75.0 deg | | 71.2 deg | stability |
+| conversion_typical, conversion | at least 1 LSB | codes 22 and 31, rise 9 | codes 15 and 25, rise 10 | | conversion |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.18 C | 0.20 C | | supply |
+| ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
 | core_alpha (kadrix_core) | at most 0.8 % | 0.128 % | 0.495 % | 0.219 % | core_alpha, extracted |
 
 The power bench reads 78.1 nA at tt: bias 15.4 nA, the regulators 27.5 and 22.2 nA with their rings
