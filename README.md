@@ -22,7 +22,7 @@ reference cycles and returns that count as the code.
 ## Results
 
 The figures below come from a `.ci/run` on a clean clone of commit 0551367, read from its run
-folders while it was still running; its ff trim, sensitivity and supply figures, its ff conversion
+folders while it was still running; its ff trim and sensitivity figures, its ff conversion, its ss stability (which failed, `doc/failures.rst`)
 and its verdict were not read. Later commits shortened the tt and ff windows (the shorter windows
 read the same waveforms within 0.03 % at tt and 0.08 % at ff) and load the stability rings with the
 shifter's va-side input only (tt: 76.3 and 75.1 deg, `signoff sim`). All figures are from the
@@ -39,7 +39,7 @@ core yet.
 | pm_ref | at least 45 deg | 76.3 deg | | 73.1 deg | stability |
 | pm_sen | at least 45 deg | 75.0 deg | | 71.2 deg | stability |
 | conversion_typical, conversion | at least 1 LSB | codes 22 and 31, rise 9 | codes 15 and 25, rise 10 | | conversion |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.18 C | 0.20 C | | supply |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.18 C | 0.20 C | 0.01 C (slope 0.452 %/K) | supply |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
 | core_alpha (kadrix_core) | at most 0.8 % | 0.128 % | 0.495 % | 0.219 % | core_alpha, extracted |
 
