@@ -8,17 +8,13 @@ vdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 10k
 
-* bench current, 5 nA sink with 10 GOhm and 100 fF across it
+* bench current, 5 nA sink with 1 GOhm across it
+* Behind 10 GOhm, as in the other benches, the operating points at ss failed
+* and fell back to a wrong transient solution (vb at 151 mV). 1 GOhm adds
+* about 0.8 nA.
 xbias vdd 0 en ibias vb nbias kadrix_bias
 ibias ibias 0 5n
-rbias ibias 0 10g
-cbias ibias 0 100f
-
-* Start the operating point with the input diode conducting
-* Behind 10 GOhm the 5 nA sink drives ibias far negative in the first Newton
-* steps, and at ss the operating point then failed and fell back to a wrong
-* transient solution (vb at 151 mV).
-.nodeset v(ibias)={vdd-0.4}
+rbias ibias 0 1g
 
 * trim levels, stepped through every code in the ring run (s = 1)
 * Code 0 holds for 100 us from the operating point and every later code for 40 us.
@@ -41,25 +37,17 @@ xref vdd 0 en vb_ref nbias trim0 trim1 trim2 low va_ref kadrix_reg
 vac_sen vb vb_sen ac 1
 xsen vdd 0 en vb_sen nbias low low low high va_sen kadrix_reg
 
-* level shifter input, the load that each shifter puts on its ring and on va
-* The shifter's vdd side draws nothing from va, and its fast edges would only
-* cost time points here.
-.subckt ls_input va vss in
-XM1 sharp1 in va va sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XM2 sharp1 in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XM3 sharp2 sharp1 va va sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
-XM4 sharp2 sharp1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-.ends
-
-* rings with their shifter inputs, connected for the transient only
+* rings with their level shifters and clock loads, connected for the transient only
 rring_ref va_ref va_ring_ref {rring}
 vring_ref va_ring_ref va_ring_ref_meter 0
 xring_ref va_ring_ref_meter 0 out_ref kadrix_ring
-xls_ref va_ring_ref_meter 0 out_ref ls_input
+xls_ref vdd 0 va_ring_ref_meter en out_ref ls_ref kadrix_ls
+xbuf_ref clk_ref ls_ref vdd 0 sg13g2_buf_1
 rring_sen va_sen va_ring_sen {rring}
 vring_sen va_ring_sen va_ring_sen_meter 0
 xring_sen va_ring_sen_meter 0 out_sen kadrix_ring
-xls_sen va_ring_sen_meter 0 out_sen ls_input
+xls_sen vdd 0 va_ring_sen_meter en out_sen ls_sen kadrix_ls
+xbuf_sen clk_sen ls_sen vdd 0 sg13g2_buf_1
 
 * wire of the drawn core beyond the leaf estimates
 * Its extraction puts 105 fF on each va and 54 fF on vb, where the regulator

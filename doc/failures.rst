@@ -205,9 +205,10 @@ that was kept. Figures name the run that showed them.
      - Not fixed. The benches raise en after the ramp, and the case stands in ``signoff/pending``.
    * - The stability bench at ss found no unity-gain crossing at six of the eight codes, because
        its operating point put vb at 151 mV and va at 0.75 V (CI run of commit 0551367).
-     - With the bench current behind 10 GOhm instead of 1 GOhm, the 5 nA sink drove ibias far
+     - With the bench current behind 10 GOhm instead of 1 GOhm, the 5 nA sink drives ibias far
        negative in the first Newton steps; gmin and source stepping failed, and ngspice fell back
-       to a transient operating point that had not settled.
-     - A nodeset of vdd - 0.4 V on ibias. The operating point then converges directly at tt, ss
-       and ff (vb 312, 383 and 220 mV).
-
+       to a transient operating point that had not settled. Loading the rings with only the
+       shifters' va-side inverters made the operating point fail even at 1 GOhm.
+     - Not fixed. With 1 GOhm and the full shifters the operating point at ss still fails at
+       codes 3, 4 and 6 (vb at 58 mV), also as a lone operating point and with a nodeset on
+       ibias (``signoff sim`` stability at ss), so pm_ref and pm_sen are not measured at ss.

@@ -24,8 +24,8 @@ reference cycles and returns that count as the code.
 The figures below come from a `.ci/run` on a clean clone of commit 0551367, read from its run
 folders while it was still running; its ff trim and sensitivity figures, its ff conversion, its ss stability (which failed, `doc/failures.rst`)
 and its verdict were not read. Later commits shortened the tt and ff windows (the shorter windows
-read the same waveforms within 0.03 % at tt and 0.08 % at ff) and load the stability rings with the
-shifter's va-side input only (tt: 76.3 and 75.1 deg, `signoff sim`). All figures are from the
+read the same waveforms within 0.03 % at tt and 0.08 % at ff) and feed the stability bench's bench
+current through 1 GOhm. All figures are from the
 schematic view with estimated wire loads and junction areas. The drawn core is signed off alone in
 `signoff/kadrix_core.toml` (SIGNOFF PASS); no row of the main configuration comes from the extracted
 core yet.
@@ -154,14 +154,14 @@ Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, ali
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
-| stability | `benches/stability.sp`: both rings, each loaded by its shifter's va-side inverters, run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code | pm_ref, pm_sen |
+| stability | `benches/stability.sp`: both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code | pm_ref, pm_sen |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
 
 Every bench but stability starts the circuit from zero with 2 us supply ramps (uic); stability
 starts from its operating point with both rings kicked by `.ic`. Every bench feeds the bench current
-through 10 GOhm and 100 fF, drives logic inputs through 10 kOhm with 100 ns edges, and loads each
+through 10 GOhm and 100 fF (stability through 1 GOhm, `doc/failures.rst`), drives logic inputs through 10 kOhm with 100 ns edges, and loads each
 level shifter with one sg13g2_buf_1. The whole-circuit benches add a seeded Gaussian current of
 10 pA rms, held for 5 us, at each ring tap. It is an estimate of the tap stage's shot noise, and
 stands in for the device noise that ngspice leaves out of a transient, so that the rings leave
