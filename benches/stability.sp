@@ -9,9 +9,9 @@ ven en_drive 0 {vdd}
 ren en_drive en 10k
 
 * bench current, 5 nA sink with 1 GOhm across it
-* Behind 10 GOhm, as in the other benches, the operating points at ss failed
-* and fell back to a wrong transient solution (vb at 151 mV). 1 GOhm adds
-* about 0.8 nA.
+* The other benches use 10 GOhm and 100 fF. Here the operating points at ss
+* fail at some codes with either value (doc/failures.rst); 1 GOhm adds about
+* 0.8 nA.
 xbias vdd 0 en ibias vb nbias kadrix_bias
 ibias ibias 0 5n
 rbias ibias 0 1g
