@@ -89,7 +89,7 @@ set running 0
 foreach temperature {0 70} {
     set deck [conversion_deck $folder $root $temperature]
     set log [open [file join $folder conversion_${temperature}c.log] w]
-    set channel [open "|ngspice -b [list $deck] 2>@1" r]
+    set channel [open |[kadrix::timed_ngspice [list -b $deck] [file rootname $deck].cpu] r]
     fconfigure $channel -blocking 0 -buffering line
     fileevent $channel readable [list conversion_line $channel $log $temperature]
     puts "running the conversion at $temperature C"

@@ -1,20 +1,18 @@
 KADRIX regulator stability
 
 .param b0=0 b1=0 b2=0 s=1
-.param rring=1 rload_ref=1e15 cload_ref=1e-18 rload_sen=1e15 cload_sen=1e-18
+.param rring=1 rpark=1e15 rload_ref=1e15 cload_ref=1e-18 rload_sen=1e15 cload_sen=1e-18
 
 * supply and enable
 vdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 10k
 
-* bench current, 5 nA sink with 1 GOhm across it
-* The other benches use 10 GOhm and 100 fF. Here the operating points at ss
-* fail at some codes with either value (doc/failures.rst); 1 GOhm adds about
-* 0.8 nA.
+* bench current, 5 nA sink with 10 GOhm and 100 fF across it
 xbias vdd 0 en ibias vb nbias kadrix_bias
 ibias ibias 0 5n
-rbias ibias 0 1g
+rbias ibias 0 10g
+cbias ibias 0 100f
 
 * trim levels, stepped through every code in the ring run (s = 1)
 * Code 0 holds for 100 us from the operating point and every later code for 40 us.
@@ -48,6 +46,12 @@ vring_sen va_ring_sen va_ring_sen_meter 0
 xring_sen va_ring_sen_meter 0 out_sen kadrix_ring
 xls_sen vdd 0 va_ring_sen_meter en out_sen ls_sen kadrix_ls
 xbuf_sen clk_sen ls_sen vdd 0 sg13g2_buf_1
+
+* park each disconnected ring at vss for the loop gain
+* A ring left floating behind rring sits at its balance point, where the
+* operating point fails at ss (doc/failures.rst).
+rpark_ref va_ring_ref_meter 0 {rpark}
+rpark_sen va_ring_sen_meter 0 {rpark}
 
 * wire of the drawn core beyond the leaf estimates
 * Its extraction puts 105 fF on each va and 54 fF on vb, where the regulator
@@ -139,6 +143,7 @@ end
 
 * swap the rings for their averaged loads and hold the trim levels still
 alterparam rring = 1e12
+alterparam rpark = 1e6
 alterparam s = 0
 alterparam rload_sen = $rload_sen
 alterparam cload_sen = $cload_sen

@@ -187,9 +187,9 @@ that covers it now, or says plainly what is still open.
      - The stability bench fed the bench current through 1 GOhm alone, and loaded every code with
        code 4's ring.
      - low
-     - Each code stepped in one transient, so that each gets its own averaged ring load. The
-       10 GOhm source made the operating point fail at ss, so the bench keeps 1 GOhm for now.
-     - stability bench (pm_ref, pm_sen); the bench impedance stands in ``signoff/pending``
+     - Each code stepped in one transient, so that each gets its own averaged ring load, and the
+       bench current comes through 10 GOhm and 100 fF.
+     - stability bench (pm_ref, pm_sen)
    * - 16
      - The rings share vb, nbias and vdd, and their ratio passes 1/3 near 3 C at tt, where
        injection could lock it.

@@ -204,11 +204,24 @@ that was kept. Figures name the run that showed them.
      - The OTA and the Miller capacitor start from the ramp with the pass gate low.
      - Not fixed. The benches raise en after the ramp, and the case stands in ``signoff/pending``.
    * - The stability bench at ss found no unity-gain crossing at six of the eight codes, because
-       its operating point put vb at 151 mV and va at 0.75 V (CI run of commit 0551367).
-     - With the bench current behind 10 GOhm instead of 1 GOhm, the 5 nA sink drives ibias far
-       negative in the first Newton steps; gmin and source stepping failed, and ngspice fell back
-       to a transient operating point that had not settled. Loading the rings with only the
-       shifters' va-side inverters made the operating point fail even at 1 GOhm.
-     - Not fixed. With 1 GOhm and the full shifters the operating point at ss still fails at
-       codes 3, 4 and 6 (vb at 58 mV), also as a lone operating point and with a nodeset on
-       ibias (``signoff sim`` stability at ss), so pm_ref and pm_sen are not measured at ss.
+       its operating point put vb at 151 mV and va at 0.75 V (CI run of commit 0551367), and
+       with 1 GOhm behind the bench current it still failed at codes 3, 4 and 6 (vb at 58 mV).
+     - The rings, cut off from va through 1 TOhm for the loop gain, floated at their balance point,
+       where the ring and its shifter have a huge loop gain; gmin and source stepping failed, and
+       ngspice fell back to a 10 us transient operating point that had not settled. A longer
+       transient operating point (optran) settles, but fails at 5 us steps.
+     - Each cut-off ring is parked at vss through 1 MOhm for the loop gain. The operating point
+       then converges by gmin stepping at every code, with the bench current behind 10 GOhm and
+       100 fF as in the other benches: pm_ref and pm_sen 76.3 and 75.0 deg at tt, 78.1 and
+       77.5 deg at ss, 73.1 and 71.2 deg at ff (``signoff sim`` stability at each corner).
+   * - Looser simulator options stopped the fixed-code run at tt with "timestep too small" in the
+       middle of the run: chgtol 1e-15 with trtol 7 at 207.8 us, and with abstol 1e-12 and
+       vntol 1e-6 at 142.9 us (README, simulator options).
+     - Not found. Each stop names a high-impedance node: ibias, en, or the reference node of a
+       transistor current sink tried in place of the ideal 5 nA source; the step is cut to
+       6e-19 s while the reference shifter's input inverters are in mid-edge, and the failed
+       Newton steps drive rhigh units past their vmax. Removing the tap noise, removing the
+       100 fF on ibias or raising it to 1 pF, a gmin of 1e-15 and a transistor current sink all
+       still stopped; only 1 GOhm instead of 10 GOhm on ibias ran through.
+     - Not fixed. The configuration keeps its tighter options (pending simulation-cost).
+

@@ -129,6 +129,15 @@ proc kadrix::write_transient {folder name temperature fixture stop_us signals} {
     return [list $deck $data $log]
 }
 
+# Command that runs ngspice and writes its CPU time to cpu_file
+# bash's time keyword writes "cpu_seconds USER SYSTEM" for the child alone,
+# and the command keeps ngspice's exit status.
+proc kadrix::timed_ngspice {arguments cpu_file} {
+    file delete -force $cpu_file
+    set script {TIMEFORMAT='cpu_seconds %3U %3S'; { time ngspice "$@" 2>&1 ; } 2> "$0"}
+    return [list bash -c $script $cpu_file {*}$arguments]
+}
+
 # Check an ngspice log and read its waveform
 proc kadrix::collect {name deck data log status} {
     if {$status != 0} {
@@ -154,7 +163,7 @@ proc kadrix::run_transients {folder jobs} {
         lassign $job name temperature fixture stop_us signals
         lassign [kadrix::write_transient $folder $name $temperature $fixture $stop_us $signals] deck data log
         puts "running $name at $temperature C, ${stop_us} us"
-        set channel [open "|ngspice -b -o [list $log] [list $deck] 2>@1" r]
+        set channel [open |[kadrix::timed_ngspice [list -b -o $log $deck] [file rootname $deck].cpu] r]
         lappend running [list $name $deck $data $log $channel]
     }
     set waves [dict create]

@@ -1,0 +1,104 @@
+# KADRIX CPU table of a sign-off run
+# Reads the run folders that signoff leaves under build/signoff/NAME/spec and
+# prints the CPU minutes of each bench at each corner, from the cpu_seconds
+# lines that kadrix::timed_ngspice writes beside each deck. Decks that signoff
+# runs itself (run.sp) carry no such line and are listed as not timed.
+if {[llength $argv] < 1} {
+    puts stderr "usage: tclsh scripts/cpu_table.tcl SPEC_FOLDER ..."
+    exit 2
+}
+
+# Read one cpu file: user plus system seconds
+proc cpu_seconds {path} {
+    if {![file readable $path]} {
+        error "no CPU time at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^cpu_seconds ([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)$} $text -> user system]} {
+        error "no cpu_seconds line in $path"
+    }
+    return [expr {$user + $system}]
+}
+
+# Order corners as the configuration does, others after them
+proc corner_order {a b} {
+    set rank {tt 0 ss 1 ff 2}
+    set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 3}]
+    set rb [expr {[dict exists $rank $b] ? [dict get $rank $b] : 3}]
+    if {$ra != $rb} {
+        return [expr {$ra - $rb}]
+    }
+    return [string compare $a $b]
+}
+
+# Sum each bench's decks at each corner
+set minutes [dict create]
+set untimed {}
+set corners {}
+foreach spec $argv {
+    if {![file isdirectory $spec]} {
+        puts stderr "no run folder at $spec"
+        exit 1
+    }
+    foreach bench_dir [lsort [glob -nocomplain -type d -directory $spec *]] {
+        set bench [file tail $bench_dir]
+        foreach corner_dir [lsort [glob -nocomplain -type d -directory $bench_dir *]] {
+            set corner [file tail $corner_dir]
+            set decks [lsort [glob -nocomplain -type f -directory $corner_dir *.sp]]
+            if {[llength $decks] == 0} {
+                continue
+            }
+            set total 0.0
+            set timed 0
+            foreach deck $decks {
+                if {[file tail $deck] eq "run.sp"} {
+                    lappend untimed "$bench $corner"
+                    continue
+                }
+                if {[catch {cpu_seconds [file rootname $deck].cpu} seconds]} {
+                    puts stderr $seconds
+                    exit 1
+                }
+                set total [expr {$total + $seconds}]
+                incr timed
+            }
+            if {$timed > 0} {
+                dict set minutes $bench $corner [expr {$total / 60.0}]
+                if {$corner ni $corners} {
+                    lappend corners $corner
+                }
+            }
+        }
+    }
+}
+if {[dict size $minutes] == 0} {
+    puts stderr "no timed deck under $argv"
+    exit 1
+}
+
+# Print one row a bench, in CPU minutes
+set corners [lsort -command corner_order $corners]
+puts "| Bench | [join $corners { | }] | all |"
+puts "|---[string repeat {|---} [llength $corners]]|---|"
+set grand 0.0
+foreach bench [lsort [dict keys $minutes]] {
+    set row {}
+    set sum 0.0
+    foreach corner $corners {
+        if {[dict exists $minutes $bench $corner]} {
+            set value [dict get $minutes $bench $corner]
+            lappend row [format %.1f $value]
+            set sum [expr {$sum + $value}]
+        } else {
+            lappend row -
+        }
+    }
+    set grand [expr {$grand + $sum}]
+    puts "| $bench | [join $row { | }] | [format %.1f $sum] |"
+}
+puts [format "timed CPU minutes = %.1f" $grand]
+foreach entry $untimed {
+    puts "not timed: $entry (a deck that signoff runs itself)"
+}

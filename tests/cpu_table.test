@@ -1,0 +1,45 @@
+# CPU table tests
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set script [file join $here .. scripts cpu_table.tcl]
+set cases [file join $here cases]
+
+# Run the table script on case folders and return its output or its error
+proc cpu_table {args} {
+    global script cases
+    set folders {}
+    foreach name $args {
+        lappend folders [file join $cases $name spec]
+    }
+    exec tclsh $script {*}$folders
+}
+
+test cpu-sums {user and system seconds add up to minutes for each corner} -body {
+    set text [cpu_table cpu_good]
+    list [regexp -line {^\| Bench \| tt \| ss \| ff \| all \|$} $text] \
+        [regexp -line {^\| trim \| 2.0 \| 5.0 \| - \| 7.0 \|$} $text] \
+        [regexp -line {^\| conversion \| - \| - \| 1.5 \| 1.5 \|$} $text] \
+        [regexp -line {^timed CPU minutes = 8.5$} $text] \
+        [regexp -line {^not timed: stability tt} $text] \
+        [regexp {ctrl_cases} $text]
+} -result {1 1 1 1 1 0}
+
+test cpu-missing {a deck without its CPU time fails} -body {
+    cpu_table cpu_missing
+} -returnCodes error -match glob -result {*no CPU time at*search_0c.cpu*}
+
+test cpu-garbled {a garbled CPU line fails} -body {
+    cpu_table cpu_garbled
+} -returnCodes error -match glob -result {*no cpu_seconds line in*}
+
+test cpu-untimed {a run with no timed deck fails} -body {
+    cpu_table cpu_untimed
+} -returnCodes error -match glob -result {*no timed deck*}
+
+test cpu-no-folder {a missing run folder fails} -body {
+    cpu_table no_such_case
+} -returnCodes error -match glob -result {*no run folder at*}
+
+cleanupTests

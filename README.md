@@ -75,10 +75,13 @@ On a fresh machine, two commands cover the common cases:
 
 `bash .ci/run` runs what CI runs: it installs missing Debian packages, builds everything from
 source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
-`N passed, N failed` last, after its wall time and the CPU time of its children. A whole CI run
-takes well over an hour on 8 cores, far above the 30-minute aim: each whole-circuit transient still
-costs about 500 time points a reference period, each dearer than before because of the divider
-units, and the code searches at ff are the longest runs (`signoff/pending`, `doc/failures.rst`). `make conversion` prints its progress every 200 us of
+`N passed, N failed` last, after its wall time and the CPU time of its children. Before that it
+prints the CPU minutes of each bench at each corner (`scripts/cpu_table.tcl`, from the
+`cpu_seconds` line that bash's `time` writes beside each deck of a command bench; the stability
+and power decks, which signoff runs itself, are listed as not timed). A whole CI run takes well
+over an hour on 8 cores, far above the 30-minute aim: each whole-circuit transient still costs
+about 950 time points a reference period, each dearer than before because of the divider units,
+and the code searches at ff are the longest runs (`signoff/pending`, simulator options below). `make conversion` prints its progress every 200 us of
 simulated time; it takes about 20 minutes of wall time at tt.
 
 `make help` lists every target.
@@ -154,14 +157,14 @@ Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, ali
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
-| stability | `benches/stability.sp`: both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code | pm_ref, pm_sen |
+| stability | `benches/stability.sp`: both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code, with the cut-off rings parked at vss through 1 MOhm | pm_ref, pm_sen |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
 
 Every bench but stability starts the circuit from zero with 2 us supply ramps (uic); stability
 starts from its operating point with both rings kicked by `.ic`. Every bench feeds the bench current
-through 10 GOhm and 100 fF (stability through 1 GOhm, `doc/failures.rst`), drives logic inputs through 10 kOhm with 100 ns edges, and loads each
+through 10 GOhm and 100 fF, drives logic inputs through 10 kOhm with 100 ns edges, and loads each
 level shifter with one sg13g2_buf_1. The whole-circuit benches add a seeded Gaussian current of
 10 pA rms, held for 5 us, at each ring tap. It is an estimate of the tap stage's shot noise, and
 stands in for the device noise that ngspice leaves out of a transient, so that the rings leave
@@ -180,6 +183,30 @@ The configuration sets these options for every simulation; signoff adds the seed
 | chgtol | 1e-16 | charge truncation tolerance; 1e-15 took a third fewer time points but stopped once at ss, and 1e-17 took 4 % more |
 | trtol | 2 | with chgtol 1e-16, ring frequencies within 0.02 % of chgtol 1e-17 at tt, ss and ff (`make ring-ls`) |
 | xtrtol | 2 | conversion bench only, so that the XSPICE bridges keep trtol at 2 |
+
+Looser options were tried on one deck: the trim bench's fixed run at 35 C, tt, code 3, from the
+CI run folder of commit 0551367, run for 300 us, with the points and the reference frequency
+read over 200 to 300 us (14 periods). Four runs shared the machine; CPU is ngspice's user time.
+
+| Options changed from the configuration | Points per reference period | f_ref | CPU for 300 us |
+|---|---|---|---|
+| none | 956 | 143.722 kHz | 147 s |
+| chgtol 1e-15 | 611 | +0.03 % | 108 s |
+| trtol 7 | 645 | +0.07 % | 103 s |
+| reltol 3e-4, chgtol 1e-15 | 433 | +0.11 % | 85 s |
+| reltol 1e-3 | 457 | +0.18 % | 81 s |
+| chgtol 1e-15, trtol 7, abstol 1e-14 or vntol 1e-6 | 411 | +0.12 % | 77 s |
+| chgtol 1e-15, trtol 7 | stopped at 207.8 us | | |
+| the same with trapezoidal integration | stopped at 200.8 us | | |
+| chgtol 1e-15, trtol 7, abstol 1e-12, vntol 1e-6 | stopped at 142.9 us | | |
+| reltol 1e-3, chgtol 1e-15 | stopped at 0.52 us | | |
+
+Every stop is "timestep too small" at a high-impedance node (ibias, en, or the reference node of
+a transistor current sink tried in place of the ideal one), with the reference shifter's input
+inverters in mid-edge; the cause is not found (`doc/failures.rst`), so the configuration keeps
+its options and CI pays about 950 points per reference period. The 292 divider units cost about
+a quarter of the CPU: the same deck to 230 us took 83 s, and 62 s with each unit swapped for a
+plain resistor in a test copy.
 
 ## Documents
 
