@@ -20,6 +20,7 @@ help:
 	@echo "  conversion   one conversion at 0 and 70 C, typical corner, printing both codes"
 	@echo "  signoff      signoff run on $(CONFIG), whole"
 	@echo "  alpha-sweep  f_ref at every trim code and f_sen at 0 and 70 C, typical schematic, into doc/alpha_sweep.rst"
+	@echo "  mismatch     trim and sensitivity on SAMPLES (10) mismatch seeds at CORNER, into doc/mismatch_CORNER.rst"
 	@echo "  ctrl-cases   directed kadrix_ctrl testbench in Icarus"
 	@echo "  ctrl-synth   map kadrix_ctrl onto sg13g2_stdcell with Yosys and count cells"
 	@echo "  cosim-smoke  short ngspice run of kadrix_ctrl through d_cosim"

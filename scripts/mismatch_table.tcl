@@ -1,0 +1,99 @@
+# KADRIX mismatch table
+# Reads the trim and sensitivity run folders that
+# "signoff sim signoff/kadrix.toml trim sensitivity --samples N" leaves, and
+# prints one row a sample: the kept code of each bench, fref_drift and the
+# ratio sensitivity, with the checks of the mismatch runs. The kept code must
+# leave one code to spare at each end (1 to 6), fref_drift must stay at or
+# under 5 % and the sensitivity at or over 0.3 %/K.
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh scripts/mismatch_table.tcl SPEC_FOLDER CORNER"
+    exit 2
+}
+lassign $argv spec corner
+
+# Read the figures that a command bench printed
+proc bench_figures {path names} {
+    if {![file readable $path]} {
+        error "no bench output at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "no $name in $path"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Name each sample folder of one bench by its sample number, 0 for nominal
+proc sample_folders {spec bench corner} {
+    set folders [dict create]
+    foreach folder [glob -nocomplain -type d -directory [file join $spec $bench] ${corner}*] {
+        set name [file tail $folder]
+        if {$name eq $corner} {
+            dict set folders 0 $folder
+        } elseif {[regexp "^${corner}_sample_(\\d+)\$" $name -> number]} {
+            dict set folders $number $folder
+        }
+    }
+    return $folders
+}
+
+if {[catch {
+    set trim [sample_folders $spec trim $corner]
+    set sensitivity [sample_folders $spec sensitivity $corner]
+    if {[dict size $trim] == 0} {
+        error "no trim runs at $corner under $spec"
+    }
+    if {[lsort -integer [dict keys $trim]] ne [lsort -integer [dict keys $sensitivity]]} {
+        error "the trim and sensitivity samples differ at $corner"
+    }
+    set rows {}
+    foreach number [lsort -integer [dict keys $trim]] {
+        set t [bench_figures [file join [dict get $trim $number] command.log] {trim_code fref_drift_pct}]
+        set s [bench_figures [file join [dict get $sensitivity $number] command.log] {trim_code ratio_tc_pct}]
+        lappend rows [list $number [dict get $t trim_code] [dict get $t fref_drift_pct] \
+            [dict get $s trim_code] [dict get $s ratio_tc_pct]]
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
+
+# Print the table as reStructuredText, then each count
+set rule "======= ========= ============== ========= ============== ======"
+set misses 0
+puts $rule
+puts [format "%-7s %-9s %-14s %-9s %-14s %s" sample "trim code" "fref_drift" "sens code" "sensitivity" result]
+puts $rule
+foreach row $rows {
+    lassign $row number code drift sens_code slope
+    set faults {}
+    foreach {bench kept} [list trim $code sensitivity $sens_code] {
+        if {$kept < 1 || $kept > 6} {
+            lappend faults "$bench code $kept leaves no spare code"
+        }
+    }
+    if {$drift > 5.0} {
+        lappend faults "fref_drift over 5 %"
+    }
+    if {$slope < 0.3} {
+        lappend faults "sensitivity under 0.3 %/K"
+    }
+    set label [expr {$number == 0 ? "nominal" : $number}]
+    set result [expr {[llength $faults] == 0 ? "ok" : "miss: [join $faults {, }]"}]
+    if {[llength $faults] > 0} {
+        incr misses
+    }
+    puts [format "%-7s %-9d %-14s %-9d %-14s %s" $label $code [format "%.4f %%" $drift] \
+        $sens_code [format "%.4f %%/K" $slope] $result]
+}
+puts $rule
+puts ""
+puts "samples = [llength $rows]"
+puts ""
+puts "misses = $misses"
