@@ -21,6 +21,8 @@ help:
 	@echo "  signoff      signoff run on $(CONFIG), whole"
 	@echo "  alpha-sweep  f_ref at every trim code and f_sen at 0 and 70 C, typical schematic, into doc/alpha_sweep.rst"
 	@echo "  mismatch     trim and sensitivity on SAMPLES (10) mismatch seeds at CORNER, into doc/mismatch_CORNER.rst"
+	@echo "  injection    ratio across 1/3 in 0.5 C steps at tt, into doc/injection.rst"
+	@echo "  crossings    both clocks and both loops at ss_bcs, ff_lowv and ff_wcs, into doc/crossings.rst"
 	@echo "  ctrl-cases   directed kadrix_ctrl testbench in Icarus"
 	@echo "  ctrl-synth   map kadrix_ctrl onto sg13g2_stdcell with Yosys and count cells"
 	@echo "  cosim-smoke  short ngspice run of kadrix_ctrl through d_cosim"

@@ -221,7 +221,8 @@ that was kept. Figures name the run that showed them.
        transistor current sink tried in place of the ideal 5 nA source; the step is cut to
        6e-19 s while the reference shifter's input inverters are in mid-edge, and the failed
        Newton steps drive rhigh units past their vmax. Removing the tap noise, removing the
-       100 fF on ibias or raising it to 1 pF, a gmin of 1e-15 and a transistor current sink all
-       still stopped; only 1 GOhm instead of 10 GOhm on ibias ran through.
+       100 fF on ibias or raising it to 1 pF, a gmin of 1e-15, a transistor current sink, itl4
+       of 50 or 200 (the same stop time), rshunt of 1e12 or 1e14 and cshunt all still stopped;
+       only 1 GOhm instead of 10 GOhm on ibias ran through.
      - Not fixed. The configuration keeps its tighter options (pending simulation-cost).
 

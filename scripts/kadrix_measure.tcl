@@ -220,3 +220,74 @@ proc kadrix::tempco_pct {ratio_low ratio_high temp_low temp_high} {
     }
     return [expr {100.0 * log(double($ratio_high) / $ratio_low) / ($temp_high - $temp_low)}]
 }
+
+# Find ratios pinned at a rational value across a temperature scan
+# Fits ln(ratio) against temperature by least squares, then again over the
+# points whose fit lies further than margin_pct from the target and whose
+# ratio lies at least lock_pct from it, and calls a point locked
+# when its ratio sits within lock_pct of the target while its fit lies more
+# than margin_pct away. Returns a dictionary of the fit's slope in %/K, each
+# point's deviation from the target and from the fit in %, and the locked
+# temperatures.
+proc kadrix::lock_scan {temperatures ratios target {lock_pct 0.02} {margin_pct 0.1}} {
+    if {[llength $temperatures] != [llength $ratios] || [llength $ratios] < 4} {
+        error "lock scan needs four or more temperatures, each with one ratio"
+    }
+    foreach temperature $temperatures ratio $ratios {
+        if {![string is double -strict $temperature] || ![string is double -strict $ratio] || $ratio <= 0} {
+            error "lock scan reading '$temperature $ratio' is not a temperature and a positive ratio"
+        }
+    }
+    if {![string is double -strict $target] || $target <= 0} {
+        error "lock scan target '$target' is not a positive ratio"
+    }
+
+    # Fit once over every point, then again without those at or near the target
+    set used [lsearch -all -not -exact $temperatures {}]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set n 0
+        set sx 0.0
+        set sy 0.0
+        set sxx 0.0
+        set sxy 0.0
+        foreach index $used {
+            set x [lindex $temperatures $index]
+            set y [expr {log([lindex $ratios $index])}]
+            incr n
+            set sx [expr {$sx + $x}]
+            set sy [expr {$sy + $y}]
+            set sxx [expr {$sxx + $x * $x}]
+            set sxy [expr {$sxy + $x * $y}]
+        }
+        set denominator [expr {$n * $sxx - $sx * $sx}]
+        if {$n < 2 || $denominator == 0} {
+            error "lock scan has too few points away from the target to fit"
+        }
+        set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
+        set offset [expr {($sy - $slope * $sx) / $n}]
+        set used {}
+        set index 0
+        foreach temperature $temperatures ratio $ratios {
+            set fit_pct [expr {100.0 * ($offset + $slope * $temperature - log($target))}]
+            set from_target [expr {100.0 * log($ratio / $target)}]
+            if {abs($fit_pct) > $margin_pct && abs($from_target) >= $lock_pct} {
+                lappend used $index
+            }
+            incr index
+        }
+    }
+
+    # Compare each point with the target and with the fit
+    set points {}
+    set locked {}
+    foreach temperature $temperatures ratio $ratios {
+        set from_target [expr {100.0 * log($ratio / $target)}]
+        set fit_pct [expr {100.0 * ($offset + $slope * $temperature - log($target))}]
+        set from_fit [expr {$from_target - $fit_pct}]
+        lappend points [list $temperature $ratio $from_target $from_fit]
+        if {abs($from_target) < $lock_pct && abs($fit_pct) > $margin_pct} {
+            lappend locked $temperature
+        }
+    }
+    return [dict create slope_pct [expr {100.0 * $slope}] points $points locked $locked]
+}

@@ -147,4 +147,43 @@ test wrdata-missing {a missing file fails} -body {
     kadrix::read_wrdata [file join $cases no_such_file.txt]
 } -returnCodes error -match glob -result {no waveform file*}
 
+# Ratios of a temperature scan across 1/3, crossing at 2.5 C with 0.57 %/K
+proc scan_ratios {temperatures {pinned {}}} {
+    set ratios {}
+    foreach temperature $temperatures {
+        if {$temperature in $pinned} {
+            lappend ratios [expr {1.0 / 3.0}]
+        } else {
+            lappend ratios [expr {exp(0.0057 * ($temperature - 2.5)) / 3.0}]
+        }
+    }
+    return $ratios
+}
+set scan_temperatures {-0.5 0.0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5}
+
+test lock-free {a straight scan locks nowhere and keeps its slope} -body {
+    set scan [kadrix::lock_scan $scan_temperatures [scan_ratios $scan_temperatures] [expr {1.0 / 3.0}]]
+    list [format %.3f [dict get $scan slope_pct]] [dict get $scan locked] \
+        [format %.3f [lindex [dict get $scan points] 0 2]]
+} -result {0.570 {} -1.710}
+
+test lock-plateau {ratios pinned at 1/3 beside the crossing are found} -body {
+    set scan [kadrix::lock_scan $scan_temperatures [scan_ratios $scan_temperatures {2.0 2.5 3.0}] [expr {1.0 / 3.0}]]
+    list [format %.3f [dict get $scan slope_pct]] [dict get $scan locked]
+} -result {0.570 {2.0 3.0}}
+
+test lock-plateau-descending {the same plateau is found with the temperatures given downwards} -body {
+    set down [lreverse $scan_temperatures]
+    set scan [kadrix::lock_scan $down [scan_ratios $down {2.0 2.5 3.0}] [expr {1.0 / 3.0}]]
+    list [format %.3f [dict get $scan slope_pct]] [lsort -real [dict get $scan locked]]
+} -result {0.570 {2.0 3.0}}
+
+test lock-garbled {a ratio that is not a number fails} -body {
+    kadrix::lock_scan {0 1 2 3} {0.33 0.33x 0.34 0.35} [expr {1.0 / 3.0}]
+} -returnCodes error -match glob -result {*is not a temperature and a positive ratio*}
+
+test lock-unpaired {temperatures without a ratio each fail} -body {
+    kadrix::lock_scan {0 1 2 3} {0.33 0.34 0.35} [expr {1.0 / 3.0}]
+} -returnCodes error -match glob -result {*each with one ratio*}
+
 cleanupTests

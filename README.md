@@ -208,6 +208,19 @@ its options and CI pays about 950 points per reference period. The 292 divider u
 a quarter of the CPU: the same deck to 230 us took 83 s, and 62 s with each unit swapped for a
 plain resistor in a test copy.
 
+### Studies outside CI
+
+These make targets run benches that CI leaves out, through `signoff sim`, and write their tables
+into `doc/` whatever the runs return, so that misses are kept. `benches/studies.toml` holds the
+benches and the crossing corners that only they use; it lies outside `signoff/`, so CI does not run
+it, and it repeats the main configuration's simulator options.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make mismatch CORNER=tt` (ss, ff; `SAMPLES=10`) | trim and sensitivity on fixed mismatch seeds | `doc/mismatch_CORNER.rst` |
+| `make injection` | the ratio at trim code 3 from -0.5 to 5.5 C in 0.5 C steps at tt, across 1/3 | `doc/injection.rst` |
+| `make crossings` | both clocks at codes 0 and 7, and both loops, at ss with bcs passives, ff at 1.1 V and 70 C, and ff with wcs passives | `doc/crossings.rst` |
+
 ## Documents
 
 | Document | Contents |
@@ -215,5 +228,8 @@ plain resistor in a test copy.
 | `doc/design_review.rst` | findings of the plan reviews, with the run that covers each |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
 | `doc/alpha_sweep.rst` | f_ref at every trim code and f_sen at 0 and 70 C, typical schematic |
+| `doc/mismatch_tt.rst` | kept code, fref_drift and sensitivity of each mismatch seed at tt |
+| `doc/injection.rst` | the ratio across 1/3 in 0.5 C steps, and whether it locks |
+| `doc/crossings.rst` | both clocks and both phase margins at the crossing corners |
 | `doc/kadrix_core_layout.png` | the drawn core |
 | `signoff/pending` | every unmet row and every part not built yet |
