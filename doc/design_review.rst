@@ -194,9 +194,10 @@ that covers it now, or says plainly what is still open.
      - The rings share vb, nbias and vdd, and their ratio passes 1/3 near 3 C at tt, where
        injection could lock it.
      - medium
-     - Not run yet. The fine temperature step across the rational ratio stands in
-       ``signoff/pending``.
-     - none yet
+     - None needed so far: stepped by 0.5 C from -0.5 to 5.5 C at tt, the ratio crosses 1/3
+       between 2.0 and 2.5 C and stays within 0.015 % of a straight fit at every step, so it
+       does not lock there (schematic core).
+     - ``make injection``, ``doc/injection.rst``
    * - 17
      - The divider segments were not whole numbers of one unit, so the dividers could not be
        interleaved.
