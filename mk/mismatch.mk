@@ -3,6 +3,8 @@
 SAMPLES ?= 10
 MISMATCH_RUN := build/signoff/kadrix.sim.trim+sensitivity/spec
 MISMATCH_COMMIT ?= $(shell git rev-parse --short HEAD)
+# A remark on a run that was cut short, printed above the table
+MISMATCH_NOTE ?=
 
 .PHONY: mismatch mismatch-table
 
@@ -29,6 +31,7 @@ mismatch-table:
 	  echo "when both codes lie in 1 to 6, the drift is at most 5 % and the sensitivity at least"; \
 	  echo "0.3 %/K."; \
 	  echo; \
+	  if [ -n "$(MISMATCH_NOTE)" ]; then echo "$(MISMATCH_NOTE)"; echo; fi; \
 	  cat build/mismatch_$(CORNER).table; \
 	} > doc/mismatch_$(CORNER).rst
 	@cat doc/mismatch_$(CORNER).rst

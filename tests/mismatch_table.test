@@ -27,9 +27,16 @@ test mismatch-corner {only the named corner is read} -body {
         [regexp -line {^samples = 1$} $text]
 } -result {1 1}
 
-test mismatch-unpaired {a trim sample without its sensitivity run fails} -body {
-    mismatch_table mismatch_unpaired tt
-} -returnCodes error -match glob -result {*samples differ*}
+test mismatch-unpaired {a trim sample without its sensitivity run is printed as not run} -body {
+    set text [mismatch_table mismatch_unpaired tt]
+    list [regexp -line {^1\s+0\s+5.5000 %\s+-\s+not run\s+miss: trim code 0 leaves no spare code, fref_drift over 5 %$} $text] \
+        [regexp -line {^nominal\s+3\s+2.1000 %\s+3\s+0.5700 %/K\s+ok$} $text] \
+        [regexp -line {^without a sensitivity run = 1$} $text]
+} -result {1 1 1}
+
+test mismatch-orphan {a sensitivity sample without its trim run fails} -body {
+    mismatch_table mismatch_orphan tt
+} -returnCodes error -match glob -result {*sensitivity sample 1 has no trim run*}
 
 test mismatch-garbled {a garbled figure fails} -body {
     mismatch_table mismatch_garbled tt
