@@ -8,31 +8,14 @@ if {[llength $argv] < 3} {
     exit 2
 }
 set corners [lassign $argv crossing stability]
-
-# Read named figures from a log, as NAME = VALUE or NAME VALUE lines
-proc log_figures {path names} {
-    if {![file readable $path]} {
-        error "no run log at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set figures [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name =? *(\[-+0-9.eE\]+)\$" $text -> value] || ![string is double -strict $value]} {
-            error "no $name in $path"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
+source [file join [file dirname [file normalize [info script]]] kadrix_measure.tcl]
 
 if {[catch {
     set rows {}
     foreach corner $corners {
-        set clocks [log_figures [file join $crossing $corner command.log] \
+        set clocks [kadrix::log_figures [file join $crossing $corner command.log] \
             {fref_code0_khz fref_code7_khz fsen_khz ratio_code0}]
-        set margins [log_figures [file join $stability $corner run.log] {pm_ref_deg pm_sen_deg}]
+        set margins [kadrix::log_figures [file join $stability $corner run.log] {pm_ref_deg pm_sen_deg}]
         lappend rows [list $corner {*}[dict values $clocks] {*}[dict values $margins]]
     }
 } message]} {

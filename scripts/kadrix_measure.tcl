@@ -291,3 +291,23 @@ proc kadrix::lock_scan {temperatures ratios target {lock_pct 0.02} {margin_pct 0
     }
     return [dict create slope_pct [expr {100.0 * $slope}] points $points locked $locked]
 }
+
+# Read named figures from a bench or ngspice log
+# Each figure stands on a line of its own as "NAME = VALUE" or "NAME VALUE";
+# a missing log, a missing figure or a value that is not a number fails.
+proc kadrix::log_figures {path names} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set figures [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name =? *(\[-+0-9.eE\]+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "no $name in $path"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}

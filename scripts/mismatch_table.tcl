@@ -11,24 +11,7 @@ if {[llength $argv] != 2} {
     exit 2
 }
 lassign $argv spec corner
-
-# Read the figures that a command bench printed
-proc bench_figures {path names} {
-    if {![file readable $path]} {
-        error "no bench output at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set figures [dict create]
-    foreach name $names {
-        if {![regexp -line "^$name = (\[-+0-9.eE\]+)\$" $text -> value] || ![string is double -strict $value]} {
-            error "no $name in $path"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
+source [file join [file dirname [file normalize [info script]]] kadrix_measure.tcl]
 
 # Name each sample folder of one bench by its sample number, 0 for nominal
 proc sample_folders {spec bench corner} {
@@ -57,9 +40,9 @@ if {[catch {
     }
     set rows {}
     foreach number [lsort -integer [dict keys $trim]] {
-        set t [bench_figures [file join [dict get $trim $number] command.log] {trim_code fref_drift_pct}]
+        set t [kadrix::log_figures [file join [dict get $trim $number] command.log] {trim_code fref_drift_pct}]
         if {[dict exists $sensitivity $number]} {
-            set s [bench_figures [file join [dict get $sensitivity $number] command.log] {trim_code ratio_tc_pct}]
+            set s [kadrix::log_figures [file join [dict get $sensitivity $number] command.log] {trim_code ratio_tc_pct}]
             set sensitivity_figures [list [dict get $s trim_code] [dict get $s ratio_tc_pct]]
         } else {
             set sensitivity_figures {}

@@ -30,6 +30,6 @@ test crossing-garbled {a clock that is not a number fails} -body {
 
 test crossing-missing {a corner that was not run fails} -body {
     crossing_table crossing_good ff_wcs
-} -returnCodes error -match glob -result {*no run log at*}
+} -returnCodes error -match glob -result {*no log at*}
 
 cleanupTests

@@ -44,7 +44,7 @@ test mismatch-garbled {a garbled figure fails} -body {
 
 test mismatch-no-log {a run without its output fails} -body {
     mismatch_table mismatch_nolog tt
-} -returnCodes error -match glob -result {*no bench output at*}
+} -returnCodes error -match glob -result {*no log at*}
 
 test mismatch-no-runs {a corner with no runs fails} -body {
     mismatch_table mismatch_good ff
