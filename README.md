@@ -21,27 +21,40 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from a `.ci/run` on a clean clone of commit 0551367, read from its run
-folders while it was still running; its ff trim and sensitivity figures, its ff conversion, its ss stability (which failed, `doc/failures.rst`)
-and its verdict were not read. Later commits shortened the tt and ff windows (the shorter windows
-read the same waveforms within 0.03 % at tt and 0.08 % at ff) and feed the stability bench's bench
-current through 1 GOhm. All figures are from the
-schematic view with estimated wire loads and junction areas. The drawn core is signed off alone in
-`signoff/kadrix_core.toml` (SIGNOFF PASS); no row of the main configuration comes from the extracted
-core yet.
+The figures below come from a `.ci/run` on a clean clone of commit b516688 (empty HOME, 8 cores, one other ngspice run sharing them for the first minutes,
+87 minutes of wall time, 654 CPU minutes). `signoff run signoff/kadrix.toml` ended SIGNOFF OPEN:
+every built row is met and every failing row stands in `signoff/pending`; `signoff/kadrix_core.toml`
+ended SIGNOFF PASS. That run counted one failed test (a case folder that git did not keep, mended
+in a later commit). All figures of the main configuration are from the schematic view with
+estimated wire loads and junction areas; no row of the main configuration comes from the
+extracted core yet.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| fref_drift | at most 5 % | 2.13 % (code 3) | 1.65 % (code 3) | code 3 kept | trim |
-| sensitivity | at least 0.3 %/K | 0.568 %/K | 0.688 %/K | | sensitivity |
+| fref_drift | at most 5 % | 2.13 % (code 3) | 1.65 % (code 3) | 1.93 % (code 3) | trim |
+| sensitivity | at least 0.3 %/K | 0.567 %/K | 0.688 %/K | 0.451 %/K | sensitivity |
 | power | at most 200 nW | 93.7 nW | | | power |
 | settle | at most 500 us | | 271.4 us | | settle |
-| pm_ref | at least 45 deg | 76.3 deg | | 73.1 deg | stability |
-| pm_sen | at least 45 deg | 75.0 deg | | 71.2 deg | stability |
-| conversion_typical, conversion | at least 1 LSB | codes 22 and 31, rise 9 | codes 15 and 25, rise 10 | | conversion |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.18 C | 0.20 C | 0.01 C (slope 0.452 %/K) | supply |
+| pm_ref | at least 45 deg | 76.3 deg | 78.1 deg | 73.1 deg | stability |
+| pm_sen | at least 45 deg | 75.0 deg | 77.5 deg | 71.2 deg | stability |
+| conversion_typical, conversion | at least 1 LSB | codes 22 and 31, rise 9 | codes 15 and 25, rise 10 | codes 29 and 39, rise 10 | conversion |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.22 C | 0.20 C | 0.03 C | supply |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
 | core_alpha (kadrix_core) | at most 0.8 % | 0.128 % | 0.495 % | 0.219 % | core_alpha, extracted |
+
+The same run printed the CPU minutes of each command bench (`scripts/cpu_table.tcl`; the stability
+and power decks are not timed):
+
+| Bench | tt | ss | ff | all |
+|---|---|---|---|---|
+| conversion | 58.8 | 59.5 | 60.5 | 178.8 |
+| sensitivity | 39.2 | 29.8 | 83.2 | 152.3 |
+| settle | - | 18.9 | - | 18.9 |
+| supply | 21.6 | 19.4 | 51.3 | 92.4 |
+| trim | 44.6 | 33.6 | 98.5 | 176.7 |
+
+The ff code searches and the conversions dominate; the architecture's budget is 125 CPU minutes for
+the whole of CI (`signoff/pending`, simulation-cost).
 
 The power bench reads 78.1 nA at tt: bias 15.4 nA, the regulators 27.5 and 22.2 nA with their rings
 (5.0 and 1.7 nA), the level shifters 8.1 and 5.0 nA, and the clock buffers 2.6 nA apart. With en
