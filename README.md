@@ -224,7 +224,7 @@ plain resistor in a test copy.
 ### Studies outside CI
 
 These make targets run benches that CI leaves out, through `signoff sim`, and write their tables
-into `doc/` whatever the runs return, so that misses are kept. `benches/studies.toml` holds the
+into `doc/` whatever `signoff sim` returns, so that missed rows are kept; a run that printed no figures leaves no table. `benches/studies.toml` holds the
 benches and the crossing corners that only they use; it lies outside `signoff/`, so CI does not run
 it, and it repeats the main configuration's simulator options.
 
@@ -241,7 +241,7 @@ it, and it repeats the main configuration's simulator options.
 | `doc/design_review.rst` | findings of the plan reviews, with the run that covers each |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
 | `doc/alpha_sweep.rst` | f_ref at every trim code and f_sen at 0 and 70 C, typical schematic |
-| `doc/mismatch_tt.rst` | kept code, fref_drift and sensitivity of each mismatch seed at tt |
+| `doc/mismatch_tt.rst` | kept code and fref_drift of the mismatch seeds run at tt, and which sensitivity runs are missing |
 | `doc/injection.rst` | the ratio across 1/3 in 0.5 C steps, and whether it locks |
 | `doc/crossings.rst` | both clocks and both phase margins at the crossing corners |
 | `doc/kadrix_core_layout.png` | the drawn core |
