@@ -16,6 +16,7 @@ set waves [kadrix::run_transients $folder $jobs]
 # Time each ring to 1 % and 0.1 % of its final frequency
 set worst 0.0
 foreach code {0 7} {
+    unset -nocomplain warmup
     set wave [dict get $waves settle_code$code]
     foreach ring {ref sen} {
         set edges [kadrix::rising_edges [dict get $wave time] [dict get $wave v(clk_$ring)] [expr {$vdd / 2.0}]]
@@ -25,15 +26,27 @@ foreach code {0 7} {
             set worst $coarse
         }
 
-        # Report a ring that has not reached 0.1 % within the run, rather than fail the bench
-        if {[catch {expr {[kadrix::settle_time $edges [expr {$en_us * 1e-6}] 0.001] * 1e6}} fine]} {
+        # Average the 0.1 % test over several periods, since the tap noise
+        # jitters single periods by more than that. The sensor ring gives only
+        # about 16 periods in the run at ss, so it is held against its last
+        # 6. Report a ring that has not reached it, rather than fail the bench.
+        if {$ring eq "ref"} {
+            lassign {10 5} final_periods average_periods
+        } else {
+            lassign {6 4} final_periods average_periods
+        }
+        if {[catch {expr {[kadrix::settle_time $edges [expr {$en_us * 1e-6}] 0.001 $final_periods $average_periods] * 1e6}} fine]} {
             puts "settle: $ring ring at code $code not within 0.1 % by $stop_us us ($fine)"
             continue
         }
         puts [format "settle_%s_code%d_0p1pct_us = %.2f" $ring $code $fine]
+
+        # Compare with the logic's warm-up of 128 reference periods
         if {$ring eq "ref"} {
-            set final [kadrix::frequency [lrange $edges end-10 end] 10]
-            puts [format "warmup_margin_code%d_us = %.2f" $code [expr {128.0 / $final * 1e6 - $fine}]]
+            set warmup [expr {128.0 / [kadrix::frequency [lrange $edges end-10 end] 10] * 1e6}]
+            puts [format "warmup_margin_code%d_us = %.2f" $code [expr {$warmup - $fine}]]
+        } elseif {[info exists warmup]} {
+            puts [format "warmup_margin_sen_code%d_us = %.2f" $code [expr {$warmup - $fine}]]
         }
     }
 }

@@ -35,7 +35,12 @@ First review
      - A warm-up of 32 reference cycles was shorter than the regulators' start-up at the slow corner.
      - high
      - WARMUP of 128 reference cycles with a ready flag. The settle bench prints both rings' times to
-       1 % and 0.1 % and the warm-up margin, and the conversion bench starts from en rising.
+       1 % and 0.1 % and the warm-up margin of each ring, and the conversion bench starts from
+       en rising. The 0.1 % test averages five reference periods (four sensor periods), because the
+       tap noise jitters single periods by more than that: at ss the reference ring is within
+       0.1 % 402 us after en at code 0 and 311 us at code 7, the sensor ring 625 us, which leaves
+       the warm-up at least 102 us (``signoff sim signoff/kadrix.toml settle --corner ss``; the
+       sensor figure read from that run's waveforms with the bench as it now stands).
      - settle bench (ss), conversion bench at every corner
    * - 4
      - The level-shifter budget counted only static current.

@@ -225,4 +225,28 @@ that was kept. Figures name the run that showed them.
        of 50 or 200 (the same stop time), rshunt of 1e12 or 1e14 and cshunt all still stopped;
        only 1 GOhm instead of 10 GOhm on ibias ran through.
      - Not fixed. The configuration keeps its tighter options (pending simulation-cost).
+   * - At ngspice's default tolerances with gear, the fixed-code run at tt stopped with
+       "timestep too small" (ibias) at 138.5 us, as the first ring edges reached the shifters, after
+       only 402 time points. chgtol 1e-15 with trtol 7 stopped the same deck at tt (155.5 us,
+       ibias) and at ss (262.8 us, en), and ran through at ff (300 us runs of one deck at each
+       corner, code 3, outside the project).
+     - The shifters. The same run with each ring tap loaded by 3 fF instead of its shifter ran
+       through at default tolerances, 1,097 points in 300 us. On ``make ring-ls`` at tt with
+       default tolerances, the ring with only the shifter's three va-domain inverters ran (30
+       points a period); adding vdd-domain transistors driven from those inverters (a latch or a
+       current mirror) stopped it on va_node.
+     - Not fixed yet (pending shifter-charge and simulation-cost). The redraw below did not
+       cure it.
+   * - Redrawn shifters with a self-cutting mirror (Wilson type) in place of the latch drew 104 fC a
+       cycle at tt and 194 fC at ff, stopped at ss even with the tight options, and stopped within
+       50 us at every corner with default tolerances (``make ring-ls`` on test copies; the best of
+       six variants). A plain mirror shifter drew 200 fC at tt.
+     - The mirror's static current while the tap is high, a fight between the pull-down and the
+       mirror while the va-domain edges of the true and complement inputs are apart (q held at
+       0.78 V with about 5 uA at va 0.25 V), and vdd nodes left floating when their driver turns
+       off. Where a variant ran at default tolerances, small changes (N2 from W 0.15 to 0.3 um)
+       stopped it again; 10 fF on each va-domain node let two stopping cases run. On the latch
+       shifter, 5, 10 or 20 fF on its three va-domain nodes ran at default tolerances at some
+       corners and stopped at others (tt, ss and ff, one run each).
+     - Rejected. The latch shifter stays (57 fC at tt, 143 fC at ff).
 

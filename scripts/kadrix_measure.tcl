@@ -132,17 +132,23 @@ proc kadrix::window_average {times values from to} {
 }
 
 # Time after start until every later period stays within a tolerance
-# The final frequency is the mean of the last final_periods periods.
-proc kadrix::settle_time {edges start tolerance {final_periods 10}} {
+# The final frequency is the mean of the last final_periods periods. With
+# average_periods above 1, each test takes the mean frequency of that many
+# consecutive periods and settles where the last window out of tolerance
+# ends, so that period jitter from the tap noise does not hide the trend.
+proc kadrix::settle_time {edges start tolerance {final_periods 10} {average_periods 1}} {
+    if {![string is integer -strict $average_periods] || $average_periods < 1} {
+        error "average_periods is '$average_periods', not a whole number of periods"
+    }
     set count [llength $edges]
-    if {$count < $final_periods + 3} {
+    if {$count < $final_periods + $average_periods + 2} {
         error "only $count edges, too few to settle against $final_periods final periods"
     }
     set final [kadrix::frequency [lrange $edges end-$final_periods end] $final_periods]
     set settled [lindex $edges 0]
-    for {set i 1} {$i < $count} {incr i} {
-        set period [expr {[lindex $edges $i] - [lindex $edges [expr {$i - 1}]]}]
-        set error_share [expr {abs(1.0 / $period / $final - 1.0)}]
+    for {set i $average_periods} {$i < $count} {incr i} {
+        set span [expr {[lindex $edges $i] - [lindex $edges [expr {$i - $average_periods}]]}]
+        set error_share [expr {abs($average_periods / $span / $final - 1.0)}]
         if {$error_share > $tolerance} {
             set settled [lindex $edges $i]
         }

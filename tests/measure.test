@@ -71,6 +71,38 @@ test settle-still-moving {a drift inside the final periods fails} -body {
     kadrix::settle_time $edges 0.0 0.001
 } -returnCodes error -match glob -result {frequency still moving*}
 
+test settle-averaged {an average over four periods passes jitter and keeps the step} -body {
+    # Ten periods of 1.1 us, then periods of 1.003 and 0.997 us in turn
+    set edges {0.0}
+    set time 0.0
+    for {set i 0} {$i < 50} {incr i} {
+        if {$i < 10} {
+            set period 1.1e-6
+        } elseif {$i % 2 == 0} {
+            set period 1.003e-6
+        } else {
+            set period 0.997e-6
+        }
+        set time [expr {$time + $period}]
+        lappend edges $time
+    }
+    format %.3f [expr {[kadrix::settle_time $edges 0.0 0.001 10 4] * 1e6}]
+} -result 14.003
+
+test settle-jitter-single {the same jitter fails the single-period test} -body {
+    set edges {0.0}
+    set time 0.0
+    for {set i 0} {$i < 50} {incr i} {
+        set time [expr {$time + ($i % 2 == 0 ? 1.003e-6 : 0.997e-6)}]
+        lappend edges $time
+    }
+    kadrix::settle_time $edges 0.0 0.001
+} -returnCodes error -match glob -result {frequency still moving*}
+
+test settle-average-garbled {a window that is not a whole number of periods fails} -body {
+    kadrix::settle_time {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0.0 0.01 10 2.5
+} -returnCodes error -match glob -result {average_periods is '2.5'*}
+
 test pick-code-cold-first {the flattest code wins} -body {
     kadrix::pick_code {0 90 1 95 2 100 3 105} {0 99 1 98 2 101 3 90} {0 1 2 3}
 } -result 2

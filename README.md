@@ -169,7 +169,7 @@ Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, ali
 | trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C (240 us for the first and 100 us for each next, each read over its last 50 us; 400, 120 and 75 us at ss; 240, 90 and 50 us at ff), the flattest code kept, then that code at 0, 35 and 70 C (read from 240 to 420 us, 400 to 620 us at ss, 240 to 400 us at ff) | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
-| settle | `benches/settle.tcl`: both rings from en rising, times to 1 % and 0.1 % of final, at codes 0 and 7 | settle |
+| settle | `benches/settle.tcl`: both rings from en rising, times to 1 % of final (single periods) and 0.1 % (averaged over five reference or four sensor periods), and their margin to the 128-period warm-up, at codes 0 and 7 | settle |
 | stability | `benches/stability.sp`: both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code, with the cut-off rings parked at vss through 1 MOhm | pm_ref, pm_sen |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
@@ -220,6 +220,12 @@ inverters in mid-edge; the cause is not found (`doc/failures.rst`), so the confi
 its options and CI pays about 950 points per reference period. The 292 divider units cost about
 a quarter of the CPU: the same deck to 230 us took 83 s, and 62 s with each unit swapped for a
 plain resistor in a test copy.
+
+A later bisection at ngspice's default tolerances (gear) put the stops on the level shifters:
+the same deck ran through with 3 fF in place of each shifter, 1,097 points in 300 us, where with
+its shifters it stopped at 138.5 us as the first ring edges arrived. chgtol 1e-15 with trtol 7
+stopped again at tt (155.5 us) and at ss (262.8 us), and ran at ff (one 300 us run at each
+corner). The options wait for a shifter that runs at looser tolerances.
 
 ### Studies outside CI
 
