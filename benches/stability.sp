@@ -54,8 +54,8 @@ rpark_ref va_ring_ref_meter 0 {rpark}
 rpark_sen va_ring_sen_meter 0 {rpark}
 
 * wire of the drawn core beyond the leaf estimates
-* Its extraction puts 105 fF on each va and 54 fF on vb, where the regulator
-* leaf estimates 10 fF on va.
+* Its extraction puts 81 fF on va_ref, 107 fF on va_sen and 46 fF on vb,
+* coupling included, where the regulator leaf estimates 10 fF on va.
 xwire_va_ref va_ref 0 cparasitic C=95f
 xwire_va_sen va_sen 0 cparasitic C=95f
 xwire_vb vb 0 cparasitic C=54f

@@ -102,6 +102,12 @@ set reg_pmos {
     p 0.15 1 vdd trim1_n trim1
     p 0.15 1 trim2_n vdd trim2
     p 0.15 1 vdd unity_n unity
+    p 0.15 1 vdd en_n en
+}
+# List the PMOS halves of the tap and tree switches
+# They sit beside the rings, the tap switches in the ring PMOS row and the
+# tree switches in the ring NMOS row, so the PMOS row fits over the field.
+set reg_tap_pmos {
     p 0.15 0.13 tap0 pair0 trim0
     p 0.15 0.13 pair0 tap1 trim0_n
     p 0.15 0.13 tap2 pair1 trim0
@@ -110,6 +116,8 @@ set reg_pmos {
     p 0.15 0.13 pair2 tap5 trim0_n
     p 0.15 0.13 tap6 pair3 trim0
     p 0.15 0.13 pair3 tap7 trim0_n
+}
+set reg_tree_pmos {
     p 0.15 0.13 pair0 half0 trim1
     p 0.15 0.13 half0 pair1 trim1_n
     p 0.15 0.13 pair2 half1 trim1
@@ -118,7 +126,6 @@ set reg_pmos {
     p 0.15 0.13 tap half1 trim2_n
     p 0.15 0.13 tap feedback unity
     p 0.15 0.13 feedback va unity_n
-    p 0.15 1 vdd en_n en
 }
 # List the bias devices from left to right
 set bias_nmos {
@@ -192,7 +199,7 @@ proc segment {row block bulk devices x0 dir {pitch 0} {group 1} {spread 0}} {
         lappend placed [list $model $w $l [snap $left] {*}$nets [net $block $gate]]
     }
     set placed [lsort -real -index 3 $placed]
-    lappend ::segments($row) [list [net $block $bulk] $placed]
+    lappend ::segments($row) [list [net $block $bulk] $placed $block]
     return [expr {abs($x - $x0) - $::gap}]
 }
 
@@ -250,6 +257,13 @@ foreach block {ring_ref ring_sen} side {-1 1} {
     segment ring_nmos $block vss $ring_n $start 1 $ring_pitch 3 $ring_spread
     set ring_devices($block,ring_nmos) [lindex $segments(ring_nmos) end 1]
 }
+
+# Put the switch PMOS beside the rings
+set flank [expr {$well_gap / 2 + $ring_width + $well_gap}]
+segment ring_pmos ref vdd $reg_tap_pmos [expr {-$flank}] -1
+segment ring_pmos sen vdd $reg_tap_pmos $flank 1
+segment ring_nmos ref vdd $reg_tree_pmos [expr {-$flank}] -1
+segment ring_nmos sen vdd $reg_tree_pmos $flank 1
 
 # Plan the local wiring of each ring node
 # A node rises on a Metal2 column over the drain of its PMOS driver, and
@@ -334,7 +348,7 @@ foreach block {ring_ref ring_sen} {
 
 # Collect the row terminals
 # Each is a channel, the side it comes from, a layer, a net, x, its row and its kind.
-# The ring rows give only their strips and dummy gates, because their rails
+# The rings give only their strips and dummy gates, because their rails
 # meet the strip in Metal1 and their nodes are wired locally.
 set terminals {}
 set straps {}
@@ -342,11 +356,11 @@ set row_below {nmos F pmos P ring_nmos G ring_pmos R}
 set row_above {nmos P pmos G ring_nmos R ring_pmos T}
 foreach row {nmos pmos ring_nmos ring_pmos} {
     foreach seg $segments($row) {
-        lassign $seg bulk devices
+        lassign $seg bulk devices block
         set first [lindex $devices 0 3]
         lappend terminals [list [dict get $row_below $row] above metal2 $bulk [expr {$first - 0.6}] $row strip]
         set previous {}
-        set ring [string match ring_* $row]
+        set ring [string match ring_* $block]
         foreach device $devices {
             lassign $device model w l left lnet rnet gnet
             set info [measure $model $w $l]
@@ -372,7 +386,7 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
 proc measure_res {} {
     load scratch
     box values 0um 0um 0um 0um
-    magic::gencell sg13g2::rhigh probe w 0.7 l $::unit_l nx 2 snake 0 bar 0 guard 1
+    magic::gencell sg13g2::rhigh probe w 0.7 l $::unit_l nx 2 snake 0 bar 0 guard 1 res_spacing $::unit_space
     set fixed [cellname property [instance list celldef probe] FIXED_BBOX]
     foreach label {R1_0 R1_1 R2_0} {
         findlabel probe/$label
@@ -390,7 +404,11 @@ proc measure_res {} {
         top [expr {[lindex $at(R1_0) 1] - 0.04}] bottom [expr {[lindex $at(R2_0) 1] + 0.04}]]
 }
 
+# Space the units at the poly rule instead of the generator's 0.48 um
+# The implant and EXTBlock layers of neighbouring units merge, so only the
+# GatPoly spacing of 0.18 um applies between the bodies.
 set unit_l 73.5
+set unit_space 0.18
 set res [measure_res]
 set cp [dict get $res cp]
 set unit_h [dict get $res height]
@@ -482,9 +500,13 @@ lappend terminals [list F below metal2 vss $strip_x field [expr {[row_base 0] + 
 # Plan the capacitors
 set caps {}
 set big 25.8
-set cap_y [expr {[row_base 1] + $unit_h / 2}]
-foreach cx {-58 -29 0 29 58} top {ref.miller va_ref vb va_sen sen.miller} bottom {va_ref vss vss vss va_sen} {
-    lappend caps [list $cx $cap_y $big $top $bottom F]
+# The five plates are wider than the field, so they sit in two tiers over the
+# lower row. The Miller plates take the upper tier, outside the stubs of the
+# three plates below them.
+set cap_low [expr {[row_base 1] + 1.0 + $big / 2 + 0.6}]
+set cap_high [expr {$cap_low + $big + 4.0}]
+foreach cx {-48 -28 0 28 48} cy [list $cap_high $cap_low $cap_low $cap_low $cap_high] top {ref.miller va_ref vb va_sen sen.miller} bottom {va_ref vss vss vss va_sen} {
+    lappend caps [list $cx $cy $big $top $bottom F]
 }
 
 # Put each ring capacitor beside the middle gate its node drives
@@ -495,8 +517,18 @@ foreach plan $ring_nodes {
     lappend caps [list [expr {[dict get $plan island] + 1.2}] ring $small [dict get $plan node] vss T]
 }
 
-# Put a capacitor stub on a free column gap
-proc gap_x {x} { expr {[col_x [expr {round(($x - [col_x 0]) / $::cp - 0.5)}]] + $::cp / 2} }
+# Put a capacitor stub on a column gap clear of the field stubs
+proc gap_x {x} {
+    set x [expr {[col_x [expr {round(($x - [col_x 0]) / $::cp - 0.5)}]] + $::cp / 2}]
+    for {set step 0} {1} {incr step} {
+        set try [expr {$x + ($step % 2 ? ($step + 1) / 2 : -$step / 2) * $::cp}]
+        set free 1
+        foreach t $::terminals {
+            if {[lindex $t 5] eq "field" && [lindex $t 2] eq "metal4" && abs([lindex $t 4] - $try) < 0.6} { set free 0; break }
+        }
+        if {$free} { return [snap $try] }
+    }
+}
 set cap_stubs {}
 foreach cap $caps {
     lassign $cap cx cy size top bottom channel
@@ -621,7 +653,7 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
     set y0 $row_base($row)
     set yv [expr {$y0 - 0.35}]
     foreach seg $segments($row) {
-        lassign $seg bulk devices
+        lassign $seg bulk devices block
         foreach device $devices {
             lassign $device model w l left lnet rnet gnet
             box values [format %.3fum $left] [format %.3fum $y0] [format %.3fum $left] [format %.3fum $y0]
@@ -631,7 +663,7 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
                 set px [expr {$left + [dict get $info ${terminal}x]}]
                 set top [expr {$y0 + [dict get $info ${terminal}y]}]
                 # Drop a ring rail straight onto the tap strip
-                if {[string match ring_* $row] && $netname eq $bulk} {
+                if {[string match ring_* $block] && $netname eq $bulk} {
                     rect metal1 [expr {$px - 0.15}] [expr {$y0 - 0.85}] [expr {$px + 0.15}] $top
                     continue
                 }
@@ -750,7 +782,7 @@ puts "kadrix_core: drawing the resistor field"
 for {set r 0} {$r < $field_rows} {incr r} {
     set base [row_base $r]
     box values [format %.3fum $field_left] [format %.3fum $base] [format %.3fum $field_left] [format %.3fum $base]
-    magic::gencell sg13g2::rhigh field$r w 0.7 l $unit_l nx $field_cols snake 0 bar 0 guard 1
+    magic::gencell sg13g2::rhigh field$r w 0.7 l $unit_l nx $field_cols snake 0 bar 0 guard 1 res_spacing $unit_space
     set mid [expr {$base + $unit_h / 2}]
     rect metal1 [expr {$field_left - 0.15}] [expr {$mid - 0.15}] [expr {$field_left + 0.15}] [expr {$mid + 0.15}]
     via 1 $field_left $mid
