@@ -21,11 +21,11 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from a `.ci/run` on a clean clone of commit b516688 (empty HOME, 8 cores, one other ngspice run sharing them for the first minutes,
-87 minutes of wall time, 654 CPU minutes). `signoff run signoff/kadrix.toml` ended SIGNOFF OPEN:
-every built row is met and every failing row stands in `signoff/pending`; `signoff/kadrix_core.toml`
-ended SIGNOFF PASS. That run counted one failed test (a case folder that git did not keep, mended
-in a later commit). All figures of the main configuration are from the schematic view with
+The figures below come from a `.ci/run` on a clean clone of commit 9974926 (empty HOME, 8 cores,
+98 minutes of wall time, 749 CPU minutes, closing line "134 passed, 0 failed").
+`signoff run signoff/kadrix.toml` ended SIGNOFF OPEN: every built row is met and every failing row
+stands in `signoff/pending`; `signoff/kadrix_core.toml` ended SIGNOFF PASS with the core at
+28,758 um2. All figures of the main configuration are from the schematic view with
 estimated wire loads and junction areas; no row of the main configuration comes from the
 extracted core yet.
 
@@ -40,18 +40,18 @@ extracted core yet.
 | conversion_typical, conversion | at least 1 LSB | codes 22 and 31, rise 9 | codes 15 and 25, rise 10 | codes 29 and 39, rise 10 | conversion |
 | supply_sensitivity (stretch) | at most 0.5 C | 0.22 C | 0.20 C | 0.03 C | supply |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
-| core_alpha (kadrix_core) | at most 0.8 % | 0.128 % | 0.495 % | 0.219 % | core_alpha, extracted |
+| core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.510 % | 0.200 % | core_alpha, extracted |
 
 The same run printed the CPU minutes of each command bench (`scripts/cpu_table.tcl`; the stability
 and power decks are not timed):
 
 | Bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| conversion | 58.8 | 59.5 | 60.5 | 178.8 |
-| sensitivity | 39.2 | 29.8 | 83.2 | 152.3 |
-| settle | - | 18.9 | - | 18.9 |
-| supply | 21.6 | 19.4 | 51.3 | 92.4 |
-| trim | 44.6 | 33.6 | 98.5 | 176.7 |
+| conversion | 60.8 | 61.6 | 58.7 | 181.1 |
+| sensitivity | 50.6 | 39.3 | 96.1 | 186.0 |
+| settle | - | 25.1 | - | 25.1 |
+| supply | 26.1 | 24.8 | 52.1 | 103.1 |
+| trim | 57.4 | 44.1 | 107.9 | 209.4 |
 
 The ff code searches and the conversions dominate; the architecture's budget is 125 CPU minutes for
 the whole of CI (`signoff/pending`, simulation-cost).
@@ -145,7 +145,8 @@ old window high until its return has been seen, so the sensor counter never runs
 
 `make layout` draws kadrix_core with one Magic Tcl script (`layout/kadrix_core.tcl`) into
 `build/layout/kadrix_core.gds`, adds the rhigh layers that Magic leaves out, and writes the LVS
-schematic. The core covers 28,758 um2 (132.6 um by 216.8 um), within the 0.03 mm2 budget. Both
+schematic. The core covers 28,758 um2 (132.6 um by 216.8 um, CI run of commit 9974926), within
+the 0.03 mm2 budget. Both
 divider strings and both Miller resistors share one field of 0.7 um by 73.5 um units at a 0.88 um
 pitch, interleaved unit by unit; the field takes about two thirds of the core, and only a narrower
 unit would shrink it. The small PMOS switches of each regulator's tap tree sit beside the rings so
