@@ -39,8 +39,7 @@ First review
        en rising. The 0.1 % test averages five reference periods (four sensor periods), because the
        tap noise jitters single periods by more than that: at ss the reference ring is within
        0.1 % 402 us after en at code 0 and 311 us at code 7, the sensor ring 625 us, which leaves
-       the warm-up at least 102 us (``signoff sim signoff/kadrix.toml settle --corner ss``; the
-       sensor figure read from that run's waveforms with the bench as it now stands).
+       the warm-up at least 102 us (settle bench at ss in the CI run of commit 9974926).
      - settle bench (ss), conversion bench at every corner
    * - 4
      - The level-shifter budget counted only static current.

@@ -233,8 +233,10 @@ that was kept. Figures name the run that showed them.
      - The shifters. The same run with each ring tap loaded by 3 fF instead of its shifter ran
        through at default tolerances, 1,097 points in 300 us. On ``make ring-ls`` at tt with
        default tolerances, the ring with only the shifter's three va-domain inverters ran (30
-       points a period); adding vdd-domain transistors driven from those inverters (a latch or a
-       current mirror) stopped it on va_node.
+       points a period); adding a mirror shifter with its pull-down and enable stopped it on va_node.
+       In a finer bisection a plain mirror into its pull-down still ran, while a vdd node that
+       floats when its driver turns off, or a pull-down against a current-limited keeper, stopped
+       it.
      - Not fixed yet (pending shifter-charge and simulation-cost). The redraw below did not
        cure it.
    * - Redrawn shifters with a self-cutting mirror (Wilson type) in place of the latch drew 104 fC a
