@@ -146,11 +146,11 @@ old window high until its return has been seen, so the sensor counter never runs
 `make layout` draws kadrix_core with one Magic Tcl script (`layout/kadrix_core.tcl`) into
 `build/layout/kadrix_core.gds`, adds the rhigh layers that Magic leaves out, and writes the LVS
 schematic. The core covers 28,758 um2 (132.6 um by 216.8 um, CI run of commit 9974926), within
-the 0.03 mm2 budget. Both
-divider strings and both Miller resistors share one field of 0.7 um by 73.5 um units at a 0.88 um
-pitch, interleaved unit by unit; the field takes about two thirds of the core, and only a narrower
-unit would shrink it. The small PMOS switches of each regulator's tap tree sit beside the rings so
-that the transistor rows fit over the field, and the MIM plates lie in two tiers. The regulators are mirrored about the centre line, each OTA input pair split into two halves
+the 0.03 mm2 budget. Both divider strings and both Miller resistors share one field of 0.7 um by
+73.5 um units at a 0.88 um pitch, interleaved unit by unit. The field takes about two thirds of
+the core, and only a narrower unit would shrink it. The small PMOS switches of each regulator's
+tap tree sit beside the rings so that the transistor rows fit over the field, and the MIM plates
+lie in two tiers. The regulators are mirrored about the centre line, each OTA input pair split into two halves
 in common centroid, the Vb generator sits on the centre line, the rings lie side by side in one
 orientation with a dummy inverter at each end, and the MIM capacitors lie over the resistor field
 and the rings. `make layout-picture` redraws `doc/kadrix_core_layout.png`.
