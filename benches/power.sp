@@ -1,7 +1,9 @@
 * KADRIX analog core power
 
-* Expand kadrix_analog at top level so each block's current can be read
-.include $ROOT/spice/kadrix_core_blocks.inc
+* Take the core whole, as signoff supplies it (extracted from the layout),
+* with the level shifters and clock buffers at top level so that their
+* currents can be read apart; benches/power_split.sp splits the core.
+xcore vdd vss en ibias trim0 trim1 trim2 osc_ref osc_sen va_ref va_sen kadrix_core
 .include $ROOT/spice/kadrix_analog_blocks.inc
 
 * Start the rings from an estimate of their taps' shot noise
@@ -9,7 +11,7 @@
 * stands for the 2qI noise of the tap stage's 1.5 nA.
 Inoise_ref vss osc_ref dc 0 trrandom(2 5u 0 10p 0)
 Inoise_sen vss osc_sen dc 0 trrandom(2 5u 0 10p 0)
-.probe i(xbias,1) i(xreg_ref,1) i(xreg_sen,1) i(xring_ref,1) i(xring_sen,1) i(xls_ref,1) i(xls_sen,1) i(xls_ref,3) i(xls_sen,3)
+.probe i(xcore,1) i(xls_ref,1) i(xls_sen,1) i(xls_ref,3) i(xls_sen,3)
 
 * Supplies, bench current and inputs
 * Both supplies ramp up in 2 us and each run starts from zero with uic,
@@ -33,6 +35,9 @@ Vtrim2 trim2_source 0 0
 Rtrim2 trim2_source trim2 10k
 Vss vss 0 0
 
+* Solve with KLU, as the other whole-circuit transients do
+.options klu
+
 .control
 set num_threads=1
 
@@ -40,11 +45,7 @@ set num_threads=1
 tran 0.1u 450u 0 0.5u uic
 meas tran total avg i(vdd) from=300u to=450u
 meas tran logic avg i(vddd) from=300u to=450u
-meas tran bias avg xbias:vdd#branch from=300u to=450u
-meas tran reg_ref avg xreg_ref:vdd#branch from=300u to=450u
-meas tran reg_sen avg xreg_sen:vdd#branch from=300u to=450u
-meas tran ring_ref avg xring_ref:va#branch from=300u to=450u
-meas tran ring_sen avg xring_sen:va#branch from=300u to=450u
+meas tran core avg xcore:vdd#branch from=300u to=450u
 meas tran ls_ref avg xls_ref:vdd#branch from=300u to=450u
 meas tran ls_sen avg xls_sen:vdd#branch from=300u to=450u
 meas tran ls_ref_va avg xls_ref:va#branch from=300u to=450u
@@ -52,16 +53,8 @@ meas tran ls_sen_va avg xls_sen:va#branch from=300u to=450u
 meas tran supply avg v(vdd) from=300u to=450u
 
 * Print each block's current
-let i_bias_na = bias*1e9
-echo "i_bias_na = $&i_bias_na"
-let i_reg_ref_na = reg_ref*1e9
-echo "i_reg_ref_na = $&i_reg_ref_na"
-let i_reg_sen_na = reg_sen*1e9
-echo "i_reg_sen_na = $&i_reg_sen_na"
-let i_ring_ref_na = ring_ref*1e9
-echo "i_ring_ref_na = $&i_ring_ref_na"
-let i_ring_sen_na = ring_sen*1e9
-echo "i_ring_sen_na = $&i_ring_sen_na"
+let i_bias_regs_rings_na = core*1e9
+echo "i_bias_regs_rings_na = $&i_bias_regs_rings_na"
 let i_ls_ref_na = ls_ref*1e9
 echo "i_ls_ref_na = $&i_ls_ref_na"
 let i_ls_sen_na = ls_sen*1e9
@@ -82,11 +75,7 @@ alterparam en_at=1
 reset
 tran 0.1u 150u 0 0.5u uic
 meas tran idle avg i(vdd) from=80u to=150u
-meas tran idle_bias avg xbias:vdd#branch from=80u to=150u
-meas tran idle_reg_ref avg xreg_ref:vdd#branch from=80u to=150u
-meas tran idle_reg_sen avg xreg_sen:vdd#branch from=80u to=150u
-meas tran idle_ring_ref avg xring_ref:va#branch from=80u to=150u
-meas tran idle_ring_sen avg xring_sen:va#branch from=80u to=150u
+meas tran idle_core avg xcore:vdd#branch from=80u to=150u
 meas tran idle_ls_ref avg xls_ref:vdd#branch from=80u to=150u
 meas tran idle_ls_sen avg xls_sen:vdd#branch from=80u to=150u
 meas tran idle_logic avg i(vddd) from=80u to=150u
@@ -94,16 +83,8 @@ let i_idle_na = -idle*1e9
 echo "i_idle_na = $&i_idle_na"
 
 * Print each block's current with en low
-let i_idle_bias_na = idle_bias*1e9
-echo "i_idle_bias_na = $&i_idle_bias_na"
-let i_idle_reg_ref_na = idle_reg_ref*1e9
-echo "i_idle_reg_ref_na = $&i_idle_reg_ref_na"
-let i_idle_reg_sen_na = idle_reg_sen*1e9
-echo "i_idle_reg_sen_na = $&i_idle_reg_sen_na"
-let i_idle_ring_ref_na = idle_ring_ref*1e9
-echo "i_idle_ring_ref_na = $&i_idle_ring_ref_na"
-let i_idle_ring_sen_na = idle_ring_sen*1e9
-echo "i_idle_ring_sen_na = $&i_idle_ring_sen_na"
+let i_idle_bias_regs_rings_na = idle_core*1e9
+echo "i_idle_bias_regs_rings_na = $&i_idle_bias_regs_rings_na"
 let i_idle_ls_ref_na = idle_ls_ref*1e9
 echo "i_idle_ls_ref_na = $&i_idle_ls_ref_na"
 let i_idle_ls_sen_na = idle_ls_sen*1e9

@@ -2,7 +2,9 @@
 source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 set temperature [kadrix::env_value SIGNOFF_TEMP]
 set en_us 10
-set stop_us 1000
+# Run long enough for 13 periods of the sensor ring at ss, which on the
+# extracted core leaves its balance point 390 us after en at 14.4 kHz
+set stop_us 1300
 
 # Start from en rising at the lowest and highest trim codes
 set jobs {}
@@ -28,8 +30,9 @@ foreach code {0 7} {
 
         # Average the 0.1 % test over several periods, since the tap noise
         # jitters single periods by more than that. The sensor ring gives only
-        # about 16 periods in the run at ss, so it is held against its last
-        # 6. Report a ring that has not reached it, rather than fail the bench.
+        # about 13 periods in the run at ss on the extracted core, so it is
+        # held against its last 6. Report a ring that has not reached it,
+        # rather than fail the bench.
         if {$ring eq "ref"} {
             lassign {10 5} final_periods average_periods
         } else {

@@ -183,10 +183,11 @@ that covers it now, or says plainly what is still open.
      - With en low the shifter's state was undefined, and 12.6 nA of idle current was only partly
        explained.
      - medium
-     - The shifter takes en and clears its latch, so the output rests low. The power bench prints
-       every block's current with en low, from the schematic, and the macro's from the extracted
-       core.
-     - power bench (tt), ``make ring-ls`` (collapsed-va current)
+     - The shifter takes en and clears its latch, so the output rests low. The power bench now
+       takes the extracted core whole and prints its current and each shifter's and buffer's,
+       with en high and low; ``make power-split`` prints every block's current from the
+       schematic leaves.
+     - power bench (tt), ``make power-split``, ``make ring-ls`` (collapsed-va current)
    * - 15
      - The stability bench fed the bench current through 1 GOhm alone, and loaded every code with
        code 4's ring.
@@ -209,3 +210,11 @@ that covers it now, or says plainly what is still open.
      - Both dividers are 132 units of 0.7 um by 73.5 um, interleaved unit by unit in the drawn
        core. The taps give alpha of 132/(123 - 2*code), from 1.0732 to 1.2110.
      - ``signoff/kadrix_core.toml`` (lvs, row core_alpha), stability bench (Va/Vb at every code)
+   * - 18
+     - On the extracted core at ss the rings left their balance point 390 to 533 us after en (code
+       0 and the sensor ring), so the code search, the fixed-code window and the settle bench no
+       longer fitted.
+     - high
+     - The search steps down from code 7 and the ss windows are longer. The start-up itself is
+       open: the settle row is still judged on the schematic core.
+     - ``make settle-extracted``; ``signoff/pending`` (settle-extracted); ``doc/failures.rst``

@@ -252,3 +252,29 @@ that was kept. Figures name the run that showed them.
        corners and stopped at others (tt, ss and ff, one run each).
      - Rejected. The latch shifter stays (57 fC at tt, 143 fC at ff).
 
+   * - On the extracted core at ss (0 C, 1.1 V) the reference ring at code 0 left its balance
+       point 533 us after en, and the sensor ring 390 us after it, where va had settled by
+       about 200 us; at code 7 the reference left it at 239 us. The code search read code 0 at
+       325 to 400 us and would have found no edges, the fixed-code window held only two sensor
+       periods, and the settle bench stopped with too few sensor edges (``signoff sim`` settle at
+       ss on the extracted core; a fixed-code deck at ss outside the project).
+     - The rings start only by amplifying the seeded tap noise from their balance point, where
+       their gm per unit of capacitance is tiny: kicked once from the operating point at ss, each
+       e-fold of the growth took 117 us at code 0, 43 us at code 7 and 195 us for the sensor ring
+       on the extracted core, 1.34 to 1.40 times as long as on the schematic, the same factor as
+       the running frequency (101.8 against 144.2 kHz at tt). The drawn wiring adds 5.5 to 6.8 fF
+       a stage node. Code 0 starting after the sensor ring came from the noise seed: with two
+       other seeds it started first, at 259 and 292 us (runs outside the project).
+     - The code search now steps down from code 7, reads each code over its last 100 us of a
+       160 us hold at ss, and the ss fixed-code window runs 400 to 760 us; the settle bench runs
+       to 1300 us. The start-up itself is not fixed: the settle row is still judged on the
+       schematic, and the extracted figure stands in ``signoff/pending`` (settle-extracted),
+       with a start cell that holds both ring outputs low and releases them after a delay, tried
+       on test netlists only.
+   * - With KLU set for every simulation, the stability deck's first operating point at tt failed
+       gmin and source stepping ("singular matrix" on an rhigh unit's inner node) and fell back to
+       a transient operating point, and its ring run had not ended after 37 minutes, where the
+       whole deck took about 17 minutes with Sparse 1.3 in CI (``signoff sim`` stability at tt).
+     - Not found. Sparse 1.3's source stepping converges on the same deck.
+     - KLU is set only by the whole-circuit transient decks (command benches and power decks), and
+       the stability deck keeps Sparse 1.3.

@@ -520,7 +520,8 @@ foreach plan $ring_nodes {
 # Put a capacitor stub on a column gap clear of the field stubs
 proc gap_x {x} {
     set x [expr {[col_x [expr {round(($x - [col_x 0]) / $::cp - 0.5)}]] + $::cp / 2}]
-    for {set step 0} {1} {incr step} {
+    # Try at most 40 columns either side
+    for {set step 0} {$step <= 80} {incr step} {
         set try [expr {$x + ($step % 2 ? ($step + 1) / 2 : -$step / 2) * $::cp}]
         set free 1
         foreach t $::terminals {
@@ -528,6 +529,7 @@ proc gap_x {x} {
         }
         if {$free} { return [snap $try] }
     }
+    error "no free Metal4 column within 40 columns of x $x"
 }
 set cap_stubs {}
 foreach cap $caps {

@@ -13,7 +13,8 @@ namespace eval kadrix {
     variable search_window_us 50
 
     # Fixed-code runs: the window holds three periods of the slowest sensor
-    # ring (33 us at ss, 0 C) wherever its edges fall
+    # ring wherever its edges fall (69 us a period at ss, 0 C, on the
+    # extracted core, which started 390 us after en there)
     variable fixed_from_us 240
     variable fixed_stop_us 420
     variable fixed_minimum_periods 3
@@ -24,8 +25,9 @@ namespace eval kadrix {
 
 # Fit the windows to the process
 # At tt the rings run within 0.1 % 185 us after en and 55 us after a one-code
-# step, at ff 120 us and 45 us, and two periods of the slowest code take under
-# 22 us. The slow process waits for its late reference start.
+# step, at ff 120 us and 45 us. On the extracted core two periods of the
+# slowest code take 31 us at tt and 61 us at ss (code 0, 0 C), so the slow
+# process reads over 100 us, 60 us after each step.
 proc kadrix::set_search_timing {process} {
     variable search_first_us
     variable search_hold_us
@@ -34,7 +36,7 @@ proc kadrix::set_search_timing {process} {
     variable fixed_stop_us
     switch -- $process {
         ss {
-            lassign {400 120 75 400 620} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+            lassign {400 160 100 400 760} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
         ff {
             lassign {240 90 50 240 400} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
@@ -50,7 +52,10 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
     variable search_first_us
     variable search_hold_us
     variable search_window_us
-    set codes {0 1 2 3 4 5 6 7}
+    # Step down from the highest code, whose higher va starts the ring from
+    # its balance point soonest: at ss on the extracted core the reference
+    # ring left it 239 us after en at code 7 and 533 us at code 0.
+    set codes {7 6 5 4 3 2 1 0}
     set stop [expr {$search_first_us + 7 * $search_hold_us}]
     set result [dict create temperatures $temperatures]
 
@@ -68,7 +73,7 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
         set wave [dict get $waves search_${temperature}c]
         set readings {}
         foreach code $codes {
-            set end [expr {$search_first_us + $code * $search_hold_us}]
+            set end [expr {$search_first_us + [lsearch -exact $codes $code] * $search_hold_us}]
             # Take two whole periods at least, since the slowest code at ss gives
             # only about three inside the window.
             set frequency [kadrix::clock_frequency $wave v(clk_ref) $vdd [expr {$end - $search_window_us}] $end 2]

@@ -33,14 +33,45 @@ proc kadrix::read_text {path} {
 }
 
 # Lines that bring in models, leaf cells and the core above them
+# Where the configuration lists kadrix_core, signoff's netlist holds it as
+# extracted from the layout; otherwise the project's hierarchy of schematic
+# leaves stands in.
 proc kadrix::deck_includes {} {
-    variable root
     set lines [list \
         ".include [kadrix::env_value SIGNOFF_HEADER]" \
         ".include [kadrix::env_value SIGNOFF_NETLIST]" \
-        ".include [file join [kadrix::env_value PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]" \
-        ".include [file join $root spice kadrix_core.spice]"]
+        ".include [file join [kadrix::env_value PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"]
+    set core [kadrix::core_source]
+    if {$core ne "netlist"} {
+        lappend lines ".include $core"
+    }
     return [join $lines "\n"]
+}
+
+# Name where kadrix_core comes from: "netlist" or the project's hierarchy
+proc kadrix::core_source {} {
+    variable root
+    if {[kadrix::defines_subckt [kadrix::env_value SIGNOFF_NETLIST] kadrix_core]} {
+        return netlist
+    }
+    return [file join $root spice kadrix_core.spice]
+}
+
+# Tell whether a SPICE file defines a subcircuit of this name
+proc kadrix::defines_subckt {path name} {
+    if {![file readable $path]} {
+        error "no netlist at $path"
+    }
+    set pattern "^\\s*\\.subckt\\s+[string tolower $name](\\s|\$)"
+    return [regexp -line -- $pattern [string tolower [kadrix::read_text $path]]]
+}
+
+# Solver for the whole-circuit transients
+# KLU gave the same time points as Sparse 1.3 on these decks for a third less
+# CPU on the extracted core. The stability deck keeps Sparse 1.3, whose source
+# stepping finds the operating points that KLU did not.
+proc kadrix::solver_line {} {
+    return ".options klu"
 }
 
 # Supply, bias current and enable for the macro
@@ -115,6 +146,7 @@ proc kadrix::write_transient {folder name temperature fixture stop_us signals} {
     puts $handle "* KADRIX $name at $temperature C"
     puts $handle [kadrix::deck_includes]
     puts $handle ".temp $temperature"
+    puts $handle [kadrix::solver_line]
     puts $handle $fixture
     puts $handle ".control"
     puts $handle "set wr_singlescale"

@@ -44,4 +44,37 @@ test env-missing {a bench outside signoff fails at once} -body {
     kadrix::env_value SIGNOFF_KADRIX_NOKIT
 } -returnCodes error -match glob -result {*is not set*}
 
+# Netlists with and without the core
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test core-in-netlist {a netlist that defines kadrix_core supplies it} -body {
+    set ::env(SIGNOFF_NETLIST) [file join $cases netlist_core.spice]
+    kadrix::core_source
+} -result netlist
+
+test core-from-project {leaves alone bring in the project's core, whose name a longer subcircuit, a comment and an instance do not match} -body {
+    set ::env(SIGNOFF_NETLIST) [file join $cases netlist_leaves.spice]
+    file tail [kadrix::core_source]
+} -result kadrix_core.spice
+
+test core-netlist-missing {a missing netlist fails} -body {
+    set ::env(SIGNOFF_NETLIST) [file join $cases netlist_nokit.spice]
+    kadrix::core_source
+} -returnCodes error -match glob -result {no netlist at *}
+
+test core-include-once {the includes name the core once or not at all} -body {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(PDK_ROOT) /nokit
+    set counts {}
+    foreach name {netlist_core.spice netlist_leaves.spice} {
+        set ::env(SIGNOFF_NETLIST) [file join $cases $name]
+        lappend counts [regexp -all {kadrix_core\.spice} [kadrix::deck_includes]]
+    }
+    set counts
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_HEADER) ::env(PDK_ROOT)
+    array set ::env $saved
+} -result {0 1}
+
 cleanupTests

@@ -5,6 +5,9 @@
 * Hold trtol at the configuration's value, which XSPICE bridges would set to 1
 .option xtrtol=2
 
+* Solve with KLU, as the other whole-circuit transients do
+.options klu
+
 * Supplies and bench current
 * Both supplies ramp up in 2 us and the run starts from zero with uic,
 * because an operating point leaves the rings and level shifters metastable.

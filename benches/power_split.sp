@@ -1,0 +1,119 @@
+* KADRIX power by block
+
+* Expand kadrix_analog at top level so each block's current can be read
+* The blocks are the schematic leaves; the power row itself is judged by
+* benches/power.sp on the core as signoff supplies it.
+.include $ROOT/spice/kadrix_core_blocks.inc
+.include $ROOT/spice/kadrix_analog_blocks.inc
+
+* Start the rings from an estimate of their taps' shot noise
+* ngspice's devices are silent in transient; a seeded 10 pA rms, held for 5 us,
+* stands for the 2qI noise of the tap stage's 1.5 nA.
+Inoise_ref vss osc_ref dc 0 trrandom(2 5u 0 10p 0)
+Inoise_sen vss osc_sen dc 0 trrandom(2 5u 0 10p 0)
+.probe i(xbias,1) i(xreg_ref,1) i(xreg_sen,1) i(xring_ref,1) i(xring_sen,1) i(xls_ref,1) i(xls_sen,1) i(xls_ref,3) i(xls_sen,3)
+
+* Supplies, bench current and inputs
+* Both supplies ramp up in 2 us and each run starts from zero with uic,
+* because an operating point leaves the rings and level shifters metastable.
+* The bench current comes from a sink with 10 GOhm and 100 fF across it. The logic
+* inputs reach the macro through 10 kOhm with 100 ns edges, and trim
+* holds code 3, the middle of the range.
+Vdd vdd 0 PWL(0 0 2u {vdd})
+Vddd vddd 0 PWL(0 0 2u {vdd})
+Ibias ibias 0 5n
+Rbias ibias 0 10G
+Cbias ibias 0 100f
+Ven en_source 0 PWL(0 0 {en_at} 0 {en_at+0.1u} {vdd})
+.param en_at=10u
+Ren en_source en 10k
+Vtrim0 trim0_source 0 {vdd}
+Rtrim0 trim0_source trim0 10k
+Vtrim1 trim1_source 0 {vdd}
+Rtrim1 trim1_source trim1 10k
+Vtrim2 trim2_source 0 0
+Rtrim2 trim2_source trim2 10k
+Vss vss 0 0
+
+* Solve with KLU, as the other whole-circuit transients do
+.options klu
+
+.control
+set num_threads=1
+
+* Average every supply current after settling
+tran 0.1u 450u 0 0.5u uic
+meas tran total avg i(vdd) from=300u to=450u
+meas tran logic avg i(vddd) from=300u to=450u
+meas tran bias avg xbias:vdd#branch from=300u to=450u
+meas tran reg_ref avg xreg_ref:vdd#branch from=300u to=450u
+meas tran reg_sen avg xreg_sen:vdd#branch from=300u to=450u
+meas tran ring_ref avg xring_ref:va#branch from=300u to=450u
+meas tran ring_sen avg xring_sen:va#branch from=300u to=450u
+meas tran ls_ref avg xls_ref:vdd#branch from=300u to=450u
+meas tran ls_sen avg xls_sen:vdd#branch from=300u to=450u
+meas tran ls_ref_va avg xls_ref:va#branch from=300u to=450u
+meas tran ls_sen_va avg xls_sen:va#branch from=300u to=450u
+meas tran supply avg v(vdd) from=300u to=450u
+
+* Print each block's current
+let i_bias_na = bias*1e9
+echo "i_bias_na = $&i_bias_na"
+let i_reg_ref_na = reg_ref*1e9
+echo "i_reg_ref_na = $&i_reg_ref_na"
+let i_reg_sen_na = reg_sen*1e9
+echo "i_reg_sen_na = $&i_reg_sen_na"
+let i_ring_ref_na = ring_ref*1e9
+echo "i_ring_ref_na = $&i_ring_ref_na"
+let i_ring_sen_na = ring_sen*1e9
+echo "i_ring_sen_na = $&i_ring_sen_na"
+let i_ls_ref_na = ls_ref*1e9
+echo "i_ls_ref_na = $&i_ls_ref_na"
+let i_ls_sen_na = ls_sen*1e9
+echo "i_ls_sen_na = $&i_ls_sen_na"
+let i_ls_ref_from_va_na = ls_ref_va*1e9
+echo "i_ls_ref_from_va_na = $&i_ls_ref_from_va_na"
+let i_ls_sen_from_va_na = ls_sen_va*1e9
+echo "i_ls_sen_from_va_na = $&i_ls_sen_from_va_na"
+let i_clock_buffers_na = -logic*1e9
+echo "i_clock_buffers_na = $&i_clock_buffers_na"
+let i_core_na = -total*1e9
+echo "i_core_na = $&i_core_na"
+let core_power_nw = -total*1e9*supply
+echo "core_power_nw = $&core_power_nw"
+
+* Hold en low for the idle current, en_at being 1 s
+alterparam en_at=1
+reset
+tran 0.1u 150u 0 0.5u uic
+meas tran idle avg i(vdd) from=80u to=150u
+meas tran idle_bias avg xbias:vdd#branch from=80u to=150u
+meas tran idle_reg_ref avg xreg_ref:vdd#branch from=80u to=150u
+meas tran idle_reg_sen avg xreg_sen:vdd#branch from=80u to=150u
+meas tran idle_ring_ref avg xring_ref:va#branch from=80u to=150u
+meas tran idle_ring_sen avg xring_sen:va#branch from=80u to=150u
+meas tran idle_ls_ref avg xls_ref:vdd#branch from=80u to=150u
+meas tran idle_ls_sen avg xls_sen:vdd#branch from=80u to=150u
+meas tran idle_logic avg i(vddd) from=80u to=150u
+let i_idle_na = -idle*1e9
+echo "i_idle_na = $&i_idle_na"
+
+* Print each block's current with en low
+let i_idle_bias_na = idle_bias*1e9
+echo "i_idle_bias_na = $&i_idle_bias_na"
+let i_idle_reg_ref_na = idle_reg_ref*1e9
+echo "i_idle_reg_ref_na = $&i_idle_reg_ref_na"
+let i_idle_reg_sen_na = idle_reg_sen*1e9
+echo "i_idle_reg_sen_na = $&i_idle_reg_sen_na"
+let i_idle_ring_ref_na = idle_ring_ref*1e9
+echo "i_idle_ring_ref_na = $&i_idle_ring_ref_na"
+let i_idle_ring_sen_na = idle_ring_sen*1e9
+echo "i_idle_ring_sen_na = $&i_idle_ring_sen_na"
+let i_idle_ls_ref_na = idle_ls_ref*1e9
+echo "i_idle_ls_ref_na = $&i_idle_ls_ref_na"
+let i_idle_ls_sen_na = idle_ls_sen*1e9
+echo "i_idle_ls_sen_na = $&i_idle_ls_sen_na"
+let i_idle_clock_buffers_na = -idle_logic*1e9
+echo "i_idle_clock_buffers_na = $&i_idle_clock_buffers_na"
+.endc
+.end

@@ -107,7 +107,7 @@ simulated time; it takes about 20 minutes of wall time at tt.
 | kadrix_reg | xschem leaf | five-transistor OTA (NMOS pair in weak inversion), PMOS pass device, divider of 132 rhigh units (0.7 um by 73.5 um) with taps for alpha 1.0732 to 1.2110, transmission-gate selector with the `unity` input, 1 pF Miller capacitor with a 14-unit zero resistor, 1 pF decoupling, va held at vss while en is low |
 | kadrix_ring | xschem leaf | five inverters, each pull-up and pull-down a stack of three short devices, 17 fF cap_cmim on every stage |
 | kadrix_ls | xschem leaf | three sharpening inverters on va, cross-coupled latch with a limited tail, starved output inverter; en low clears the latch so the output rests low |
-| kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl` |
+| kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl`; the benches of `signoff/kadrix.toml` take it extracted from that layout, except the settle and stability benches, which take the schematic leaves |
 | kadrix_analog | SPICE | kadrix_core, both level shifters, each loading one sg13g2_buf_1 (`spice/kadrix_analog.spice`) |
 | kadrix_ctrl | SystemVerilog | conversion control, `rtl/kadrix_ctrl.sv` |
 
@@ -188,10 +188,11 @@ their balance point as va rises. `make alpha-sweep` writes `doc/alpha_sweep.rst`
 
 ### Simulator options
 
-The configuration sets these options for every simulation; signoff adds the seed and one thread.
+The configuration sets these options for every simulation, except klu; signoff adds the seed and one thread.
 
 | Option | Value | Why |
 |---|---|---|
+| klu | whole-circuit transients | the KLU sparse solver in place of Sparse 1.3, set by each transient deck of the command benches and by the power decks rather than by the configuration. On the fixed-code deck at tt (code 3, 420 us, four decks side by side, outside the project) it took the same time points to within 0.01 % and gave f_ref within 0.0002 %, with 11 % less CPU on the schematic core (238 s against 267 s) and 35 % less on the extracted core (263 s against 408 s). The stability deck keeps Sparse 1.3: with KLU its first operating point failed gmin and source stepping ("singular matrix" on an rhigh unit's inner node) and fell back to a transient operating point, where Sparse 1.3's source stepping converges. The kit's start-up file warns that KLU does not yet serve every simulation. |
 | method | gear | the trapezoidal rule stopped with "timestep too small" on a ring alone at tt |
 | reltol | 1e-4 | Newton convergence; 1e-3 stopped with "timestep too small" |
 | abstol | 1e-15 | the rings and bias legs run at nanoamperes |
@@ -235,13 +236,17 @@ corner). The options wait for a shifter that runs at looser tolerances.
 These make targets run benches that CI leaves out, through `signoff sim`, and write their tables
 into `doc/` whatever `signoff sim` returns, so that missed rows are kept; a run that printed no figures leaves no table. `benches/studies.toml` holds the
 benches and the crossing corners that only they use; it lies outside `signoff/`, so CI does not run
-it, and it repeats the main configuration's simulator options.
+it, and it repeats the main configuration's simulator options. The crossings, injection and
+mismatch tables in `doc/` were made on the schematic core, before the main configuration took the
+extracted one; each table says which.
 
 | Target | Runs | Writes |
 |---|---|---|
 | `make mismatch CORNER=tt` (ss, ff; `SAMPLES=10`) | trim and sensitivity on fixed mismatch seeds | `doc/mismatch_CORNER.rst` |
 | `make injection` | the ratio at trim code 3 from -0.5 to 5.5 C in 0.5 C steps at tt, across 1/3 | `doc/injection.rst` |
 | `make crossings` | both clocks at codes 0 and 7, and both loops, at ss with bcs passives, ff at 1.1 V and 70 C, and ff with wcs passives | `doc/crossings.rst` |
+| `make settle-extracted` | the settle bench at ss on the extracted core, which CI's settle row does not yet take | prints only |
+| `make power-split` | each block's current at tt with en high and low, the core's blocks as schematic leaves at top level | prints only |
 
 ## Documents
 
