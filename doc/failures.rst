@@ -194,8 +194,8 @@ that was kept. Figures name the run that showed them.
      - Each stage node now rises on a Metal2 column over its drain and is strapped to the next
        stage's gates inside the ring row, in the stage order 1 5 2 4 3 so that no link passes more
        than one stage, and both rings are drawn from one plan. Every ring node carries 5.5 to
-       6.8 fF, and the rings agree within 2 % (``signoff extract``). ``signoff/kadrix.toml`` still
-       simulates the schematic core.
+       6.8 fF, and the rings agree within 2 % (``signoff extract``). ``signoff/kadrix.toml`` now
+       simulates this extracted core.
    * - drc failed M3.d and M4.d (minimum area) on the ring via stacks of the reworked rings.
      - Pads of 0.3 um left the Metal3 and Metal4 shapes under 0.144 um2.
      - Pads of 0.4 um.

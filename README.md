@@ -21,48 +21,59 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from a `.ci/run` on a clean clone of commit 9974926 (empty HOME, 8 cores,
-98 minutes of wall time, 749 CPU minutes, closing line "134 passed, 0 failed").
+The figures below come from a `.ci/run` on a clean clone of commit 434b3b4 (empty HOME, 8 cores,
+106 minutes of wall time, 794 CPU minutes, closing line "138 passed, 0 failed").
 `signoff run signoff/kadrix.toml` ended SIGNOFF OPEN: every built row is met and every failing row
 stands in `signoff/pending`; `signoff/kadrix_core.toml` ended SIGNOFF PASS with the core at
-28,758 um2. All figures of the main configuration are from the schematic view with
-estimated wire loads and junction areas; no row of the main configuration comes from the
-extracted core yet.
+28,758 um2. fref_drift, sensitivity, power, the conversions and the supply row are simulated on
+the core extracted from its layout (C only, Magic), with the level shifters and clock buffers as
+schematic leaves. The settle and stability rows still take the schematic leaves with estimated
+wire loads and junction areas (settle: `signoff/pending`, settle-extracted). signoff's own table
+marks every row "met on the schematic", because kadrix_ls is not drawn and is simulated from its
+netlist in every bench (`signoff/pending`, shifter-layout).
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| fref_drift | at most 5 % | 2.13 % (code 3) | 1.65 % (code 3) | 1.93 % (code 3) | trim |
-| sensitivity | at least 0.3 %/K | 0.567 %/K | 0.688 %/K | 0.451 %/K | sensitivity |
-| power | at most 200 nW | 93.7 nW | | | power |
-| settle | at most 500 us | | 271.4 us | | settle |
-| pm_ref | at least 45 deg | 76.3 deg | 78.1 deg | 73.1 deg | stability |
-| pm_sen | at least 45 deg | 75.0 deg | 77.5 deg | 71.2 deg | stability |
-| conversion_typical, conversion | at least 1 LSB | codes 22 and 31, rise 9 | codes 15 and 25, rise 10 | codes 29 and 39, rise 10 | conversion |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.22 C | 0.20 C | 0.03 C | supply |
-| ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) |
-| core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.510 % | 0.200 % | core_alpha, extracted |
+| Row | Limit | tt | ss | ff | Bench | Core |
+|---|---|---|---|---|---|---|
+| fref_drift | at most 5 % | 2.01 % (code 3) | 1.57 % (code 3) | 1.69 % (code 3) | trim | extracted |
+| sensitivity | at least 0.3 %/K | 0.571 %/K | 0.668 %/K | 0.454 %/K | sensitivity | extracted |
+| power | at most 200 nW | 90.2 nW | | | power | extracted |
+| settle | at most 500 us | | 271.4 us | | settle | schematic |
+| pm_ref | at least 45 deg | 76.3 deg | 78.1 deg | 73.1 deg | stability | schematic |
+| pm_sen | at least 45 deg | 75.0 deg | 77.5 deg | 71.2 deg | stability | schematic |
+| conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 | codes 15 and 25, rise 10 | codes 29 and 40, rise 11 | conversion | extracted |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.26 C | 0.21 C | 0.13 C | supply | extracted |
+| ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) | |
+| core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.510 % | 0.200 % | core_alpha | extracted |
+
+On the extracted core the rings run about 30 % slower than on the schematic (f_ref at code 3 and
+27 C in a fixed-code deck at tt, outside the project: 101.8 kHz against 144.2 kHz), because each
+ring stage node carries 5.5 to 6.8 fF of drawn wiring. The rows, which are ratios, move far less.
 
 The same run printed the CPU minutes of each command bench (`scripts/cpu_table.tcl`; the stability
 and power decks are not timed):
 
 | Bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| conversion | 60.8 | 61.6 | 58.7 | 181.1 |
-| sensitivity | 50.6 | 39.3 | 96.1 | 186.0 |
-| settle | - | 25.1 | - | 25.1 |
-| supply | 26.1 | 24.8 | 52.1 | 103.1 |
-| trim | 57.4 | 44.1 | 107.9 | 209.4 |
+| conversion | 79.3 | 79.3 | 76.1 | 234.7 |
+| sensitivity | 45.0 | 46.9 | 93.5 | 185.3 |
+| settle | - | 26.7 | - | 26.7 |
+| supply | 21.9 | 24.9 | 51.1 | 97.9 |
+| trim | 51.2 | 52.5 | 108.1 | 211.8 |
 
 The ff code searches and the conversions dominate; the architecture's budget is 125 CPU minutes for
 the whole of CI (`signoff/pending`, simulation-cost).
 
-The power bench reads 78.1 nA at tt: bias 15.4 nA, the regulators 27.5 and 22.2 nA with their rings
-(5.0 and 1.7 nA), the level shifters 8.1 and 5.0 nA, and the clock buffers 2.6 nA apart. With en
-low the macro draws 10.0 nA: 5.1 nA in the bias cell (the bench current's input leg), 0.25 and
-0.27 nA in the regulators, nothing measurable in the rings, and 2.2 nA in each level shifter. The
-OTA tail nodes sit at 292 mV and the pass gates at 0.91 and 0.93 V at tt (stability bench). The
-rings leave their balance point from the seeded tap noise: at ss both are within 1 % of their final
-frequency 227 to 271 us after en. `make ring-ls` gives the shifter's charge per ring cycle:
+On the extracted core the power bench of the same run reads 75.1 nA at tt: 64.8 nA into the core (bias,
+both regulators and both rings), 6.2 and 4.2 nA in the level shifters, and 1.9 nA in the clock
+buffers apart. With en low the macro draws 9.9 nA: 5.6 nA in the core and 2.2 nA in each level
+shifter. On the schematic leaves (power bench of the CI run of commit 9974926, now
+`make power-split`) the split was bias 15.4 nA, the regulators 27.5 and 22.2 nA with their rings
+(5.0 and 1.7 nA), and with en low 5.1 nA in the bias cell (the bench current's input leg), 0.25 and
+0.27 nA in the regulators and nothing measurable in the rings. The OTA tail nodes sit at 292 mV
+and the pass gates at 0.91 and 0.93 V at tt (stability bench). The rings leave their balance point
+from the seeded tap noise: at ss on the schematic both are within 1 % of their final frequency
+227 to 271 us after en, but on the extracted core the reference ring at code 0 takes 554 us
+(`make settle-extracted`, `signoff/pending`). `make ring-ls` gives the shifter's charge per ring cycle:
 
 | Corner | Ring | Charge from vdd | Charge from va | Current with en low | Points per period |
 |---|---|---|---|---|---|
@@ -94,8 +105,10 @@ prints the CPU minutes of each bench at each corner (`scripts/cpu_table.tcl`, fr
 and power decks, which signoff runs itself, are listed as not timed). A whole CI run takes well
 over an hour on 8 cores, far above the 30-minute aim: each whole-circuit transient still costs
 about 950 time points a reference period, each dearer than before because of the divider units,
-and the code searches at ff are the longest runs (`signoff/pending`, simulator options below). `make conversion` prints its progress every 200 us of
-simulated time; it takes about 20 minutes of wall time at tt.
+and the code searches at ff are the longest runs (`signoff/pending`, simulator options below).
+`make conversion` prints its progress every 200 us of simulated time; on the extracted core it took
+38 minutes of wall time at tt, with other benches sharing the machine (66 CPU minutes for its two
+decks).
 
 `make help` lists every target.
 
@@ -145,7 +158,7 @@ old window high until its return has been seen, so the sensor counter never runs
 
 `make layout` draws kadrix_core with one Magic Tcl script (`layout/kadrix_core.tcl`) into
 `build/layout/kadrix_core.gds`, adds the rhigh layers that Magic leaves out, and writes the LVS
-schematic. The core covers 28,758 um2 (132.6 um by 216.8 um, CI run of commit 9974926), within
+schematic. The core covers 28,758 um2 (132.6 um by 216.8 um, CI run of commit 434b3b4), within
 the 0.03 mm2 budget. Both divider strings and both Miller resistors share one field of 0.7 um by
 73.5 um units at a 0.88 um pitch, interleaved unit by unit. The field takes about two thirds of
 the core, and only a narrower unit would shrink it. The small PMOS switches of each regulator's
@@ -162,7 +175,8 @@ reference regulator's Va/Vb at code 3 and the sensor's at unity, on the extracte
 planted fault `tests/faults/layout_tap_short.patch`, a divider tap shorted to its neighbour, which
 lvs catches. The wire estimates (cparasitic) of the schematics are left out of the LVS netlist.
 Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, alike in both rings.
-`signoff/kadrix.toml` still simulates the schematic core (`signoff/pending`).
+`signoff/kadrix.toml` simulates this extracted core in every bench but the settle and stability
+benches (Results above).
 
 ## Benches
 
