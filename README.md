@@ -202,7 +202,7 @@ their balance point as va rises. `make alpha-sweep` writes `doc/alpha_sweep.rst`
 
 ### Simulator options
 
-The configuration sets these options for every simulation, except klu; signoff adds the seed and one thread.
+The configuration sets the options below for every simulation, except klu, which the transient decks set themselves; signoff adds the seed and one thread.
 
 | Option | Value | Why |
 |---|---|---|
