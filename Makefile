@@ -42,7 +42,7 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 # Run the measurement tests, then the logic cases
-test:
+test: cosim
 	tclsh tests/all.tcl
 	$(MAKE) -s ctrl-cases
 

@@ -13,8 +13,10 @@ file link -symbolic [file join $folder kadrix_ctrl.vvp] $image
 
 # Write one deck for each end of the range
 # Each transient stops as soon as done rises, since code is stable by then.
-proc conversion_deck {folder root temperature} {
-    set deck [file join $folder conversion_${temperature}c.sp]
+# A tight deck, named NAME_tight, keeps the configuration's tolerances.
+proc conversion_deck {folder root temperature tolerance} {
+    set suffix [expr {$tolerance eq "tight" ? "_tight" : ""}]
+    set deck [file join $folder conversion_${temperature}c${suffix}.sp]
     set handle [open $deck w]
     puts $handle "* KADRIX conversion at $temperature C"
     puts $handle [kadrix::deck_includes]
@@ -23,7 +25,8 @@ proc conversion_deck {folder root temperature} {
     puts $handle ".temp $temperature"
     puts $handle [kadrix::macro_lines]
     puts $handle [kadrix::read_text [file join $root benches lib conversion_fixture.inc]]
-    puts $handle {.control
+    puts $handle [kadrix::transient_options $tolerance]
+    puts $handle [string map [list @MAX_STEP@ [kadrix::max_step $tolerance]] {.control
 stop when v(done) > 0.5
 stop when time > 200u
 stop when time > 400u
@@ -43,10 +46,11 @@ stop when time > 5000u
 * Save after the stops, since stops and saves share one numbering that delete uses
 save done clk_ref clk_sen code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
-tran 0.2u 6m 0 0.5u uic
+tran 0.2u 6m 0 @MAX_STEP@ uic
 
 * Report progress at each time stop until done rises or the run ends
 * A time stop fires at every later step too, so each one is deleted once met.
+* Leave the loop when a resume gains no time, as after a step-size stop.
 let last = length(time) - 1
 let reached = time[last]
 let run_end = 5999e-6
@@ -56,9 +60,14 @@ while (v(done)[last] < 0.5) and (reached < run_end)
   echo "progress $&reached_us"
   delete $&stop_number
   let stop_number = stop_number + 1
+  let before = reached
   resume
   let last = length(time) - 1
   let reached = time[last]
+  if reached le before
+    echo "stalled at $&reached_us us"
+    let run_end = 0
+  end
 end
 let code = 0
 let weight = 1
@@ -77,28 +86,31 @@ else
   echo "result none"
 end
 .endc
-.end}
+.end}]
     close $handle
     return $deck
 }
 
 # Run both conversions side by side inside the run folder, where the
 # co-simulation finds its image by the relative path of sim_args
-cd $folder
-set running 0
-foreach temperature {0 70} {
-    set deck [conversion_deck $folder $root $temperature]
-    set log [open [file join $folder conversion_${temperature}c.log] w]
+# A run that stops with "timestep too small" starts again at once with the
+# configuration's tolerances.
+proc start_conversion {folder root temperature tolerance} {
+    global running logs
+    set deck [conversion_deck $folder $root $temperature $tolerance]
+    set log_path [file rootname $deck].log
+    dict set logs $temperature $log_path
+    set log [open $log_path w]
     set channel [open |[kadrix::timed_ngspice [list -b $deck] [file rootname $deck].cpu] r]
     fconfigure $channel -blocking 0 -buffering line
-    fileevent $channel readable [list conversion_line $channel $log $temperature]
-    puts "running the conversion at $temperature C"
+    fileevent $channel readable [list conversion_line $channel $log $temperature $tolerance]
+    puts "running the conversion at $temperature C ([file tail $deck])"
     incr running
 }
 
 # Copy each line to its log and print the progress lines as they come
-proc conversion_line {channel log temperature} {
-    global running status
+proc conversion_line {channel log temperature tolerance} {
+    global running status logs folder root
     if {[gets $channel line] >= 0} {
         puts $log $line
         if {[regexp {^progress ([0-9.eE+-]+)} $line -> reached]} {
@@ -110,24 +122,40 @@ proc conversion_line {channel log temperature} {
         return
     }
     fconfigure $channel -blocking 1
-    dict set status $temperature [catch {close $channel}]
+    set failed [catch {close $channel}]
     close $log
+    if {$tolerance eq "loose" && [kadrix::stopped_early [dict get $logs $temperature]]} {
+        puts "rerunning the conversion at $temperature C with the configuration's tolerances: timestep too small, see [dict get $logs $temperature]"
+        if {[catch {start_conversion $folder $root $temperature tight} message]} {
+            puts "the rerun at $temperature C did not start: $message"
+            dict set status $temperature 1
+        }
+    } else {
+        dict set status $temperature $failed
+    }
     incr running -1
 }
+
+cd $folder
+set running 0
 set status [dict create]
+set logs [dict create]
+foreach temperature {0 70} {
+    start_conversion $folder $root $temperature loose
+}
 while {$running > 0} {
     vwait running
 }
 dict for {temperature failed} $status {
     if {$failed} {
-        error "ngspice exited with an error at $temperature C, see [file join $folder conversion_${temperature}c.log]"
+        error "ngspice exited with an error at $temperature C, see [dict get $logs $temperature]"
     }
 }
 
 # Read each code and the time done rose
 set codes {}
 foreach temperature {0 70} {
-    set text [kadrix::read_text [file join $folder conversion_${temperature}c.log]]
+    set text [kadrix::read_text [dict get $logs $temperature]]
     # The run is meant to be interrupted by its stop condition, and by nothing else
     if {[regexp -nocase {timestep too small} $text]
         || ([regexp -nocase {simulation interrupted} $text] && ![regexp {condition met: stop} $text])} {

@@ -1,8 +1,11 @@
 # KADRIX ratio sensitivity bench
 source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 
-# Trim the reference first
-set code [dict get [kadrix::alpha_search $folder $vdd] code]
+# Hold the typical flattest code
+# The trim bench keeps code 3 at every corner. One code up changes the
+# reference's tempco by -0.06 to -0.08 %/K (its search table), which moves
+# the ratio slope by as much the other way.
+set code $kadrix::typical_code
 puts "trim_code = $code"
 
 # Measure the ratio either side of 35 C

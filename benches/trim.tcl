@@ -14,16 +14,15 @@ foreach temperature {0 70} {
     puts [format "vb_%dc_mv = %.2f" $temperature [expr {[dict get $search vb $temperature] * 1e3}]]
 }
 
-# Hold the kept code from 0 to 70 C
-set points {}
+# Hold the kept code at 35 C
+# The search has read the kept code at 0 and 70 C already, at the end of its
+# hold, where it has settled as far as a fixed run from en.
+set fixed [kadrix::fixed_points $folder $code [list [list fixed_35c 35 $vdd]]]
+set readings [dict create \
+    0 [dict get $search ref 0 $code] \
+    35 [dict get $fixed fixed_35c ref] \
+    70 [dict get $search ref 70 $code]]
 foreach temperature {0 35 70} {
-    lappend points [list fixed_${temperature}c $temperature $vdd]
-}
-set fixed [kadrix::fixed_points $folder $code $points]
-set readings {}
-foreach temperature {0 35 70} {
-    set frequency [dict get $fixed fixed_${temperature}c ref]
-    dict set readings $temperature $frequency
-    puts [format "fref_%dc_khz = %.4f" $temperature [expr {$frequency / 1e3}]]
+    puts [format "fref_%dc_khz = %.4f" $temperature [expr {[dict get $readings $temperature] / 1e3}]]
 }
 puts [format "fref_drift_pct = %.4f" [kadrix::drift_pct $readings 35]]

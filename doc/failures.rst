@@ -278,3 +278,29 @@ that was kept. Figures name the run that showed them.
      - Not found. Sparse 1.3's source stepping converges on the same deck.
      - KLU is set only by the whole-circuit transient decks (command benches and power decks), and
        the stability deck keeps Sparse 1.3.
+   * - CI of the extracted core did not finish inside two hours on the machine that checks each
+       change, where it took 106 minutes on 8 cores here (794 CPU minutes, commit 434b3b4). The
+       conversions alone took 235 CPU minutes, each of their runs about 40.
+     - About 980 time points a reference period at the configuration's options, two thirds of
+       them within 100 ns of a clock edge (the shifter's latch and the buffer), and 12 ms of CPU a
+       point on the extracted core. The sensitivity bench also repeated the trim bench's code
+       search, and the trim bench ran fixed points at 0 and 70 C that the search had already
+       read within 0.1 %.
+     - The transient decks set reltol 1e-3 (470 points a period; f_ref within 0.09 % at tt,
+       0.02 % at ss and 0.14 % at ff of the configuration's options, fixed-code decks at 35 C
+       outside the project) with steps of 0.1 us at most, since the ss code search at 0 C stopped
+       at 1e-3 with 0.5 us steps (``signoff sim`` trim at ss) and ran with 0.1 us. A deck that
+       stops early all the same starts again at once at 1e-4. The
+       sensitivity bench holds the typical code, and the trim bench reads the kept code at 0 and
+       70 C from its search and runs one fixed point at 35 C.
+   * - Every "timestep too small" stop named ibias or en, whatever the change tried near them.
+     - ngspice's convergence test (NIconvTest) names the first node, in the order the deck
+       created them, that moved by more than its tolerance; ibias and en are the first free
+       nodes of every deck. In a fixed-code run at default tolerances (tt, 35 C, extracted core)
+       the stop came as the reference shifter's first inverter took the ring's first edge with a
+       0.48 us step, and every smaller step failed after it.
+     - Not fixed. At default tolerances a step limit of 0.1 us ran that deck at tt (125 points a
+       period, f_ref 0.23 % low), and 0.05 us ran it at ss, but the ff deck still stopped with
+       limits of 0.1, 0.05 and 0.025 us. Only the tight charge, current and voltage tolerances
+       with trtol 2 ran at every corner, with reltol 1e-4, or 1e-3 and a 0.1 us step limit
+       (table in the README).

@@ -6,8 +6,8 @@ namespace eval kadrix {
 
     # Search timing, set for each process by set_search_timing: the first
     # code also covers start-up from en, and each reading ends its code's
-    # hold. The readings only pick the code, and the fixed runs give
-    # fref_drift.
+    # hold. The readings pick the code and give the kept code's frequency at
+    # 0 and 70 C.
     variable search_first_us 240
     variable search_hold_us 100
     variable search_window_us 50

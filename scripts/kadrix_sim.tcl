@@ -66,12 +66,38 @@ proc kadrix::defines_subckt {path name} {
     return [regexp -line -- $pattern [string tolower [kadrix::read_text $path]]]
 }
 
-# Solver for the whole-circuit transients
+# Options of the whole-circuit transients
 # KLU gave the same time points as Sparse 1.3 on these decks for a third less
 # CPU on the extracted core. The stability deck keeps Sparse 1.3, whose source
-# stepping finds the operating points that KLU did not.
-proc kadrix::solver_line {} {
-    return ".options klu"
+# stepping finds the operating points that KLU did not. A reltol of 1e-3 in
+# place of the configuration's 1e-4 halves the time points on the extracted
+# core and moved f_ref by 0.09 % at tt, 0.02 % at ss and 0.14 % at ff
+# (fixed-code decks at 35 C). It stops more often as the rings start, so
+# loose decks also hold the step to 0.1 us, and a deck that stops early all
+# the same runs again with the configuration's tolerances ("tight").
+proc kadrix::transient_options {{tolerance loose}} {
+    switch -- $tolerance {
+        loose { return ".options klu reltol=1e-3" }
+        tight { return ".options klu" }
+        default { error "tolerance '$tolerance' is neither loose nor tight" }
+    }
+}
+
+# Largest time step of a transient at each tolerance
+proc kadrix::max_step {{tolerance loose}} {
+    switch -- $tolerance {
+        loose { return 0.1u }
+        tight { return 0.5u }
+        default { error "tolerance '$tolerance' is neither loose nor tight" }
+    }
+}
+
+# Tell whether an ngspice log ends in a step-size stop
+proc kadrix::stopped_early {log} {
+    if {![file readable $log]} {
+        return 0
+    }
+    return [regexp -nocase {timestep too small} [kadrix::read_text $log]]
 }
 
 # Supply, bias current and enable for the macro
@@ -137,7 +163,7 @@ proc kadrix::trim_stepped {vdd codes first_us hold_us} {
 }
 
 # Write one transient deck and return the paths of its deck, data and log
-proc kadrix::write_transient {folder name temperature fixture stop_us signals} {
+proc kadrix::write_transient {folder name temperature fixture stop_us signals {tolerance loose}} {
     set deck [file join $folder $name.sp]
     set data [file join $folder $name.txt]
     set log [file join $folder $name.log]
@@ -146,14 +172,14 @@ proc kadrix::write_transient {folder name temperature fixture stop_us signals} {
     puts $handle "* KADRIX $name at $temperature C"
     puts $handle [kadrix::deck_includes]
     puts $handle ".temp $temperature"
-    puts $handle [kadrix::solver_line]
+    puts $handle [kadrix::transient_options $tolerance]
     puts $handle $fixture
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
     puts $handle "option numdgt=9"
     puts $handle "save [join $signals { }]"
-    puts $handle "tran 0.1u ${stop_us}u 0 0.5u uic"
+    puts $handle "tran 0.1u ${stop_us}u 0 [kadrix::max_step $tolerance] uic"
     puts $handle "wrdata $data [join $signals { }]"
     puts $handle ".endc"
     puts $handle ".end"
@@ -187,33 +213,71 @@ proc kadrix::collect {name deck data log status} {
 
 # Run several transients side by side, one ngspice thread each
 # Each job is {name temperature fixture stop_us signals}. The result maps
-# each name to its waveform dictionary.
+# each name to its waveform dictionary. A job that stops with "timestep too
+# small" starts again at once as NAME_tight with the configuration's
+# tolerances, while the others run on.
 proc kadrix::run_transients {folder jobs} {
+    variable running 0
+    variable results [dict create]
     kadrix::prepare_run_folder $folder
-    set running {}
     foreach job $jobs {
-        lassign $job name temperature fixture stop_us signals
-        lassign [kadrix::write_transient $folder $name $temperature $fixture $stop_us $signals] deck data log
-        puts "running $name at $temperature C, ${stop_us} us"
-        set channel [open |[kadrix::timed_ngspice [list -b -o $log $deck] [file rootname $deck].cpu] r]
-        lappend running [list $name $deck $data $log $channel]
+        kadrix::start_job $folder $job loose
+    }
+    while {$running > 0} {
+        vwait kadrix::running
     }
     set waves [dict create]
     set failures {}
-    foreach entry $running {
-        lassign $entry name deck data log channel
-        read $channel
-        set status [catch {close $channel}]
-        if {[catch {kadrix::collect $name $deck $data $log $status} wave]} {
-            lappend failures $wave
+    foreach job $jobs {
+        lassign [dict get $results [lindex $job 0]] status value
+        if {$status eq "ok"} {
+            dict set waves [lindex $job 0] $value
         } else {
-            dict set waves $name $wave
+            lappend failures $value
         }
     }
     if {[llength $failures] > 0} {
         error [join $failures "\n"]
     }
     return $waves
+}
+
+# Write one job's deck and start ngspice on it in the background
+# A tight run writes its files as NAME_tight.
+proc kadrix::start_job {folder job tolerance} {
+    variable running
+    lassign $job name temperature fixture stop_us signals
+    set file_name [expr {$tolerance eq "tight" ? "${name}_tight" : $name}]
+    lassign [kadrix::write_transient $folder $file_name $temperature $fixture $stop_us $signals $tolerance] deck data log
+    puts "running $file_name at $temperature C, ${stop_us} us"
+    set channel [open |[kadrix::timed_ngspice [list -b -o $log $deck] [file rootname $deck].cpu] r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list kadrix::end_job $channel $folder $job $tolerance $deck $data $log]
+    incr running
+}
+
+# Collect a job when its ngspice ends, or start it again tight
+proc kadrix::end_job {channel folder job tolerance deck data log} {
+    variable running
+    variable results
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set name [lindex $job 0]
+    if {![catch {kadrix::collect $name $deck $data $log $status} wave]} {
+        dict set results $name [list ok $wave]
+    } elseif {$tolerance eq "loose" && [kadrix::stopped_early $log]} {
+        puts "rerunning $name with the configuration's tolerances: $wave"
+        if {[catch {kadrix::start_job $folder $job tight} message]} {
+            dict set results $name [list failed $message]
+        }
+    } else {
+        dict set results $name [list failed $wave]
+    }
+    incr running -1
 }
 
 # Run one transient and return its waveform dictionary

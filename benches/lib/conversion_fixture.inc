@@ -5,8 +5,7 @@
 * Hold trtol at the configuration's value, which XSPICE bridges would set to 1
 .option xtrtol=2
 
-* Solve with KLU, as the other whole-circuit transients do
-.options klu
+* The bench writes the solver and tolerance options after this fixture.
 
 * Supplies and bench current
 * Both supplies ramp up in 2 us and the run starts from zero with uic,

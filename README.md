@@ -183,8 +183,8 @@ benches (Results above).
 | Bench | How it runs | Rows |
 |---|---|---|
 | conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
-| trim | `benches/trim.tcl`: all eight codes stepped inside one transient at 0 and at 70 C (240 us for the first and 100 us for each next, each read over its last 50 us; 400, 120 and 75 us at ss; 240, 90 and 50 us at ff), the flattest code kept, then that code at 0, 35 and 70 C (read from 240 to 420 us, 400 to 620 us at ss, 240 to 400 us at ff) | fref_drift |
-| sensitivity | `benches/sensitivity.tcl`: the same code search, then the ratio at 30 and 40 C | sensitivity |
+| trim | `benches/trim.tcl`: all eight codes stepped down from 7 inside one transient at 0 and at 70 C (240 us for the first and 100 us for each next, each read over its last 50 us; 400, 160 and 100 us at ss; 240, 90 and 50 us at ff), the flattest code kept, its readings at 0 and 70 C taken from the search, and that code held at 35 C (read from 240 to 420 us, 400 to 760 us at ss, 240 to 400 us at ff) | fref_drift |
+| sensitivity | `benches/sensitivity.tcl`: the ratio at 30 and 40 C at the typical flattest code 3, which the trim bench keeps at every corner (one code more lowers the reference tempco by 0.06 to 0.08 %/K, trim bench's search tables) | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % of final (single periods) and 0.1 % (averaged over five reference or four sensor periods), and their margin to the 128-period warm-up, at codes 0 and 7 | settle |
 | stability | `benches/stability.sp`: both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code, with the cut-off rings parked at vss through 1 MOhm | pm_ref, pm_sen |
@@ -202,48 +202,55 @@ their balance point as va rises. `make alpha-sweep` writes `doc/alpha_sweep.rst`
 
 ### Simulator options
 
-The configuration sets the options below for every simulation, except klu, which the transient decks set themselves; signoff adds the seed and one thread.
+The configuration sets the options below for every simulation; signoff adds the seed and one
+thread. The transient decks of the command benches then set klu and reltol 1e-3 themselves, and
+the power decks set klu.
 
 | Option | Value | Why |
 |---|---|---|
 | klu | whole-circuit transients | the KLU sparse solver in place of Sparse 1.3, set by each transient deck of the command benches and by the power decks rather than by the configuration. On the fixed-code deck at tt (code 3, 420 us, four decks side by side, outside the project) it took the same time points to within 0.01 % and gave f_ref within 0.0002 %, with 11 % less CPU on the schematic core (238 s against 267 s) and 35 % less on the extracted core (263 s against 408 s). The stability deck keeps Sparse 1.3: with KLU its first operating point failed gmin and source stepping ("singular matrix" on an rhigh unit's inner node) and fell back to a transient operating point, where Sparse 1.3's source stepping converges. The kit's start-up file warns that KLU does not yet serve every simulation. |
-| method | gear | the trapezoidal rule stopped with "timestep too small" on a ring alone at tt |
-| reltol | 1e-4 | Newton convergence; 1e-3 stopped with "timestep too small" |
+| method | gear | the trapezoidal rule stopped with "timestep too small" on a ring alone at tt, and with reltol 1e-3 on the extracted core |
+| reltol | 1e-4, and 1e-3 in the command benches' transients | Newton convergence. The command benches' transient decks set 1e-3 with steps of at most 0.1 us, which halves the time points (table below). A deck that stops early all the same starts again at once as NAME_tight at 1e-4 with steps of up to 0.5 us, and the bench log says so. The stability and power decks keep 1e-4. |
 | abstol | 1e-15 | the rings and bias legs run at nanoamperes |
 | vntol | 1e-7 | sub-threshold swings of 0.22 to 0.5 V |
 | chgtol | 1e-16 | charge truncation tolerance; 1e-15 took a third fewer time points but stopped once at ss, and 1e-17 took 4 % more |
 | trtol | 2 | with chgtol 1e-16, ring frequencies within 0.02 % of chgtol 1e-17 at tt, ss and ff (`make ring-ls`) |
 | xtrtol | 2 | conversion bench only, so that the XSPICE bridges keep trtol at 2 |
 
-Looser options were tried on one deck: the trim bench's fixed run at 35 C, tt, code 3, from the
-CI run folder of commit 0551367, run for 300 us, with the points and the reference frequency
-read over 200 to 300 us (14 periods). Four runs shared the machine; CPU is ngspice's user time.
+Looser options were tried on the trim bench's fixed-code deck at 35 C (code 3, extracted core)
+from the CI run folders of commit 434b3b4, at each corner, outside the project, and on the ss code
+search at 0 C that stopped in a `signoff sim` trim run at reltol 1e-3 (run to 700 us). Points per
+reference period and both frequencies are read over the fixed window (240 to 420 us at tt, 400 to
+760 us at ss, 240 to 400 us at ff); frequencies are given against the configuration's options.
+Up to eight runs shared the machine, so CPU seconds compare only roughly.
 
-| Options changed from the configuration | Points per reference period | f_ref | CPU for 300 us |
-|---|---|---|---|
-| none | 956 | 143.722 kHz | 147 s |
-| chgtol 1e-15 | 611 | +0.03 % | 108 s |
-| trtol 7 | 645 | +0.07 % | 103 s |
-| reltol 3e-4, chgtol 1e-15 | 433 | +0.11 % | 85 s |
-| reltol 1e-3 | 457 | +0.18 % | 81 s |
-| chgtol 1e-15, trtol 7, abstol 1e-14 or vntol 1e-6 | 411 | +0.12 % | 77 s |
-| chgtol 1e-15, trtol 7 | stopped at 207.8 us | | |
-| the same with trapezoidal integration | stopped at 200.8 us | | |
-| chgtol 1e-15, trtol 7, abstol 1e-12, vntol 1e-6 | stopped at 142.9 us | | |
-| reltol 1e-3, chgtol 1e-15 | stopped at 0.52 us | | |
+| Options changed from the configuration | Corner | Points per reference period | f_ref | f_sen | CPU |
+|---|---|---|---|---|---|
+| none | tt | 977 | 101.528 kHz | 41.184 kHz | 302 s |
+| reltol 1e-3 | tt | 472 | +0.088 % | +0.020 % | 186 s |
+| reltol 1e-3 | ss | 483 | +0.017 % | -0.009 % | 202 s |
+| reltol 1e-3 | ff | 466 | +0.139 % | +0.036 % | 347 s |
+| trapezoidal rule | tt | | +0.000 % | +0.000 % | 262 s |
+| default tolerances, steps of 0.1 us at most | tt | 125 | -0.229 % | -0.054 % | 68 s |
+| default tolerances, steps of 0.05 us at most | tt | | -0.127 % | -0.010 % | 78 s |
+| default tolerances, steps of 0.05 us at most | ss | | -0.033 % | +0.004 % | 121 s |
+| default tolerances | tt, ss, ff | stopped at 143.8, 223.3 and 98.8 us | | | |
+| default tolerances, steps of 0.1, 0.05 or 0.025 us at most | ff | stopped at 113.0, 160.5 and 195.5 us | | | |
+| default tolerances with trtol 2, or with reltol 3e-4, steps of 0.1 us at most | tt | stopped at 230.5 and 288.8 us | | | |
+| reltol 1e-3 with trtol 7, with chgtol 1e-15, or with the trapezoidal rule | tt | stopped at 149.2, 143.9 and 149.1 us | | | |
+| reltol 1e-3 | ss, code search at 0 C | stopped at 278.5 us | | | |
+| reltol 1e-3, steps of 0.2 us at most | ss, code search at 0 C | stopped at 262.1 us | | | |
+| reltol 3e-4 | ss, code search at 0 C | stopped at 334.1 us | | | |
+| reltol 1e-3, steps of 0.1 us at most | ss, code search at 0 C | ran to 700 us, 13 % more points than steps of up to 0.5 us | | | 321 s |
 
-Every stop is "timestep too small" at a high-impedance node (ibias, en, or the reference node of
-a transistor current sink tried in place of the ideal one), with the reference shifter's input
-inverters in mid-edge; the cause is not found (`doc/failures.rst`), so the configuration keeps
-its options and CI pays about 950 points per reference period. The 292 divider units cost about
-a quarter of the CPU: the same deck to 230 us took 83 s, and 62 s with each unit swapped for a
-plain resistor in a test copy.
-
-A later bisection at ngspice's default tolerances (gear) put the stops on the level shifters:
-the same deck ran through with 3 fF in place of each shifter, 1,097 points in 300 us, where with
-its shifters it stopped at 138.5 us as the first ring edges arrived. chgtol 1e-15 with trtol 7
-stopped again at tt (155.5 us) and at ss (262.8 us), and ran at ff (one 300 us run at each
-corner). The options wait for a shifter that runs at looser tolerances.
+A third of the time points are rejected for truncation error at reltol 1e-3 (6,690 of 20,582
+at tt), and an itl4 of 30 left the accepted and rejected points unchanged. Every stop is
+"timestep too small" naming ibias or en, which are only the first free nodes of each deck, and
+every one came between 98 and 335 us, as the rings started; where the stops come from is in
+`doc/failures.rst`. With reltol 1e-3 CI pays about 470 points per reference period, against the
+target of 150 (pending simulation-cost). The 292 divider units cost
+about a quarter of the CPU: a deck of the schematic core to 230 us took 83 s, and 62 s with each
+unit swapped for a plain resistor in a test copy.
 
 ### Studies outside CI
 
