@@ -13,7 +13,7 @@ foreach code {0 7} {
         [kadrix::analog_fixture $vdd $en_us [kadrix::trim_fixed $vdd $code]] \
         $stop_us {v(clk_ref) v(clk_sen)}]
 }
-set waves [kadrix::run_transients $folder $jobs]
+set waves [kadrix::run_transients $folder $jobs tight]
 
 # Time each ring to 1 % and 0.1 % of its final frequency
 set worst 0.0

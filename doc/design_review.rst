@@ -167,10 +167,12 @@ that covers it now, or says plainly what is still open.
      - The whole circuit cost 1,035 accepted time points and about 3 CPU-seconds a reference
        period at tt, and ngspice's default tolerances stopped within microseconds.
      - high
-     - A va pull-down while en is low, dividers of unit resistors, a sharper shifter, and options
-       that relax only the charge and truncation tolerances. The whole circuit still takes about
-       500 points a reference period, and each point costs more, because of the 292 divider
-       units. The 150-point target is not met.
+     - A va pull-down while en is low, dividers of unit resistors, a sharper shifter, options that
+       relax only the charge and truncation tolerances, and reltol 1e-3 with 0.1 us steps in the
+       command benches' transients. On the extracted core the whole circuit takes about 980
+       points a reference period at the configuration's options and about 470 in those
+       transients (fixed-code decks at 35 C, README), and each point costs more because of the
+       292 divider units. The 150-point target is not met.
      - ``make ring-ls`` at tt, ss and ff; CI's printed CPU time; ``signoff/pending``
    * - 13
      - The shifter's latch fought its limiter for the whole slow input edge, 92 to 740 fC a

@@ -1,4 +1,4 @@
-# kadrix_core layout, LVS schematic and picture
+# kadrix_core and kadrix_ls layouts, LVS schematics and picture
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -6,7 +6,7 @@ LAYOUT_BUILD := build/layout
 
 .PHONY: layout layout-schematic layout-picture
 
-layout: $(LAYOUT_BUILD)/kadrix_core.gds layout-schematic
+layout: $(LAYOUT_BUILD)/kadrix_core.gds $(LAYOUT_BUILD)/kadrix_ls.gds layout-schematic
 
 # Draw the core in Magic, then add the rhigh layers that Magic leaves out
 # Magic reports script errors but still exits 0, so the log is checked.
@@ -20,10 +20,27 @@ $(LAYOUT_BUILD)/kadrix_core.gds: layout/kadrix_core.tcl layout/rhigh_layers.py
 	@test -s $(LAYOUT_BUILD)/kadrix_core_magic.gds
 	$(PYTHON_EXE) layout/rhigh_layers.py $(LAYOUT_BUILD)/kadrix_core_magic.gds $@
 
+# Draw the level shifter in Magic, in a folder of its own, so that its device
+# cells never meet the core's .mag files when both are drawn at once
+$(LAYOUT_BUILD)/kadrix_ls.gds: layout/kadrix_ls.tcl
+	@mkdir -p $(LAYOUT_BUILD)/kadrix_ls
+	rm -f $(LAYOUT_BUILD)/kadrix_ls/*.mag $@
+	@echo "drawing kadrix_ls in Magic, log in $(LAYOUT_BUILD)/kadrix_ls/magic.log"
+	cd $(LAYOUT_BUILD)/kadrix_ls && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/kadrix_ls.tcl > magic.log 2>&1
+	@! grep -E "^Error|error while" $(LAYOUT_BUILD)/kadrix_ls/magic.log
+	@grep "^kadrix_ls:" $(LAYOUT_BUILD)/kadrix_ls/magic.log
+	@test -s $@
+
 # Write one LVS schematic with every subcircuit and the block lines inlined
 # The schematics' estimated wire loads (cparasitic) are left out, because the
 # layout draws wires, not capacitors, and extraction supplies their load.
-layout-schematic: $(LAYOUT_BUILD)/kadrix_core.spice
+layout-schematic: $(LAYOUT_BUILD)/kadrix_core.spice $(LAYOUT_BUILD)/kadrix_ls.spice
+
+# The shifter's LVS schematic is its netlist without the estimated wire loads
+$(LAYOUT_BUILD)/kadrix_ls.spice: build/xschem/kadrix_ls.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	grep -v ' cparasitic ' $< > $@.tmp
+	mv $@.tmp $@
 
 $(LAYOUT_BUILD)/kadrix_core.spice: spice/kadrix_core.spice spice/kadrix_core_blocks.inc build/xschem/kadrix_bias.spice build/xschem/kadrix_reg.spice build/xschem/kadrix_ring.spice
 	@mkdir -p $(LAYOUT_BUILD)

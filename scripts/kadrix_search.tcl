@@ -66,7 +66,7 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
             [kadrix::analog_fixture $vdd 10 [kadrix::trim_stepped $vdd $codes $search_first_us $search_hold_us]] \
             $stop {v(clk_ref) v(clk_sen) v(xcore.vb)}]
     }
-    set waves [kadrix::run_transients $folder $jobs]
+    set waves [kadrix::run_transients $folder $jobs tight]
 
     # Read each code at the end of its hold
     foreach temperature $temperatures {

@@ -72,9 +72,11 @@ proc kadrix::defines_subckt {path name} {
 # stepping finds the operating points that KLU did not. A reltol of 1e-3 in
 # place of the configuration's 1e-4 halves the time points on the extracted
 # core and moved f_ref by 0.09 % at tt, 0.02 % at ss and 0.14 % at ff
-# (fixed-code decks at 35 C). It stops more often as the rings start, so
-# loose decks also hold the step to 0.1 us, and a deck that stops early all
-# the same runs again with the configuration's tolerances ("tight").
+# (fixed-code decks at 35 C). It stops more often, so loose decks also hold
+# the step to 0.1 us, and a deck that stops early all the same runs again
+# with the configuration's tolerances ("tight"). The code searches and the
+# settle bench, which take code 0, start tight: at 1e-3 the ss and ff
+# searches stopped during code 0.
 proc kadrix::transient_options {{tolerance loose}} {
     switch -- $tolerance {
         loose { return ".options klu reltol=1e-3" }
@@ -213,15 +215,15 @@ proc kadrix::collect {name deck data log status} {
 
 # Run several transients side by side, one ngspice thread each
 # Each job is {name temperature fixture stop_us signals}. The result maps
-# each name to its waveform dictionary. A job that stops with "timestep too
-# small" starts again at once as NAME_tight with the configuration's
+# each name to its waveform dictionary. Loose jobs that stop with "timestep
+# too small" start again at once as NAME_tight with the configuration's
 # tolerances, while the others run on.
-proc kadrix::run_transients {folder jobs} {
+proc kadrix::run_transients {folder jobs {tolerance loose}} {
     variable running 0
     variable results [dict create]
     kadrix::prepare_run_folder $folder
     foreach job $jobs {
-        kadrix::start_job $folder $job loose
+        kadrix::start_job $folder $job $tolerance
     }
     while {$running > 0} {
         vwait kadrix::running

@@ -6,7 +6,7 @@ source [file join $here .. scripts kadrix_measure.tcl]
 source [file join $here .. scripts kadrix_sim.tcl]
 
 # Run jobs through the fake ngspice in a fresh folder
-proc fake_run {names} {
+proc fake_run {names {tolerance loose}} {
     global here
     set folder [file join [temporaryDirectory] retry_[incr ::fake_count]]
     file delete -force $folder
@@ -14,7 +14,7 @@ proc fake_run {names} {
     foreach name $names {
         lappend jobs [list $name 27 "* no circuit" 2 {v(clk_ref)}]
     }
-    return [list $folder [kadrix::run_transients $folder $jobs]]
+    return [list $folder [kadrix::run_transients $folder $jobs $tolerance]]
 }
 
 # Signal level of a job's waveform: 1 from the loose run, 2 from the tight one
@@ -76,6 +76,16 @@ test retry-tight-deck {the tight deck has no reltol of its own} -body {
     lassign [fake_run {stops}] folder waves
     regexp {reltol} [kadrix::read_text [file join $folder stops_tight.sp]]
 } -result 0
+
+test tight-start {a tight job runs once at the configuration's tolerances} -body {
+    lassign [fake_run {plain} tight] folder waves
+    list [level_of $waves plain] [file exists [file join $folder plain_tight.sp]] [file exists [file join $folder plain.sp]]
+} -result {2 1 0}
+
+test tight-start-stops {a tight job that stops fails with no rerun} -body {
+    set code [catch {fake_run {always} tight} message]
+    list $code [string match {*stopped early on always*} $message] [llength [glob -nocomplain -directory [file join [temporaryDirectory] retry_$::fake_count] *.sp]]
+} -result {1 1 1}
 
 test retry-stops-again {a run that stops at both tolerances fails} -body {
     fake_run {always}
