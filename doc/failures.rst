@@ -286,13 +286,21 @@ that was kept. Figures name the run that showed them.
        point on the extracted core. The sensitivity bench also repeated the trim bench's code
        search, and the trim bench ran fixed points at 0 and 70 C that the search had already
        read within 0.1 %.
-     - The transient decks set reltol 1e-3 (470 points a period; f_ref within 0.09 % at tt,
-       0.02 % at ss and 0.14 % at ff of the configuration's options, fixed-code decks at 35 C
-       outside the project) with steps of 0.1 us at most, since the ss code search at 0 C stopped
-       at 1e-3 with 0.5 us steps (``signoff sim`` trim at ss) and ran with 0.1 us. A deck that
-       stops early all the same starts again at once at 1e-4. The
-       sensitivity bench holds the typical code, and the trim bench reads the kept code at 0 and
-       70 C from its search and runs one fixed point at 35 C.
+     - The fixed-code and conversion decks set reltol 1e-3 (470 points a period; f_ref within
+       0.09 % at tt, 0.02 % at ss and 0.14 % at ff of the configuration's options, fixed-code
+       decks at 35 C outside the project) with steps of 0.1 us at most, and a deck that stops
+       early all the same starts again at once at 1e-4. The sensitivity bench holds the typical
+       code, and the trim bench reads the kept code at 0 and 70 C from its search and runs one
+       fixed point at 35 C.
+   * - At reltol 1e-3 the code searches at 0 C stopped with "timestep too small" at ss
+       (1454.4 us) and ff (827.8 us), and the ff conversion at 70 C at 354.5 us, each rerun at
+       1e-4 costing the whole deck again (CI run of commit 9a76858, stopped after 50 minutes for the
+       next commit). The ss search had also
+       stopped at 278.5 us with 0.5 us steps (``signoff sim`` trim at ss).
+     - Not found. Both searches stopped during code 0, the lowest va, where the shifter's latch
+       takes the smallest input swing; none of the 21 fixed-code decks at code 3 stopped.
+     - The code searches and the settle bench, which take code 0, run at the configuration's
+       tolerances from the start.
    * - Every "timestep too small" stop named ibias or en, whatever the change tried near them.
      - ngspice's convergence test (NIconvTest) names the first node, in the order the deck
        created them, that moved by more than its tolerance; ibias and en are the first free

@@ -1,50 +1,15 @@
 # KADRIX level shifter layout
 
-set grid 0.005
-
-# Paint on the 5 nm grid
-proc snap {v} { expr {round($v / $::grid) * $::grid} }
-proc rect {layer x1 y1 x2 y2} {
-    set a [snap [expr {min($x1, $x2)}]]; set b [snap [expr {min($y1, $y2)}]]
-    set c [snap [expr {max($x1, $x2)}]]; set d [snap [expr {max($y1, $y2)}]]
-    box values ${a}um ${b}um ${c}um ${d}um
-    paint $layer
-}
-proc pad {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
-proc via {n x y} {
-    pad via$n $x $y 0.1
-    pad metal$n $x $y 0.15
-    pad metal[expr {$n + 1}] $x $y 0.15
-}
-proc vwire {layer x y1 y2 {h 0.1}} { rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2 }
-proc hwire {layer y x1 x2 {h 0.15}} { rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}] }
+set top_cell kadrix_ls
+source [file join [file dirname [info script]] paint.tcl]
 
 # Lift the gate contact of a mid-length gate
 # Where it is placed, its Metal1 comes within 0.173 um of the drain and
 # source Metal1 corners (M1.b) for lengths near 0.5 um.
 proc gate_shape {l} { expr {$l > 0.3 && $l < 0.8 ? {gate_to_polycont 0.3} : {}} }
 
-# Measure each device shape once in a scratch cell
-proc measure {type w l} {
-    set key "$type $w $l"
-    if {[info exists ::shape($key)]} { return $::shape($key) }
-    load scratch
-    box values 0um 0um 0um 0um
-    magic::gencell sg13g2::$type probe w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 topc 1 botc 0 {*}[gate_shape $l]
-    select cell probe
-    set bb [box values]
-    set info [list width [lindex $bb 2] height [lindex $bb 3]]
-    foreach terminal {D G S} {
-        findlabel probe/$terminal
-        set b [box values]
-        lappend info ${terminal}x [lindex $b 0] ${terminal}y [lindex $b 1]
-    }
-    select cell probe
-    delete
-    load kadrix_ls
-    set ::shape($key) $info
-    return $info
-}
+# Measure a device with its gate contact placed as drawn
+proc shape {type w l} { measure $type $w $l [gate_shape $l] }
 
 # Rows from left to right: segments of one bulk, each a list of items
 # Each row has its tap strip below it, with channel C0 below row 1, C1
@@ -139,7 +104,7 @@ foreach {row segs} $rows {
             } else {
                 lassign [lrange $items $i [expr {$i + 5}]] type w l left right gate
                 set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-                set info [measure $model $w $l]
+                set info [shape $model $w $l]
                 lappend list [list d [snap $x] $model $w $l $left $right $gate]
                 set x [expr {$x + [dict get $info width] + $gap}]
                 incr i 6
@@ -170,7 +135,7 @@ foreach seg $placed {
             continue
         }
         lassign $item kind left model w l lnet rnet gnet
-        set info [measure $model $w $l]
+        set info [shape $model $w $l]
         set lx [expr {$left + [dict get $info Dx]}]
         set rx [expr {$left + [dict get $info Sx]}]
         set gx [expr {$left + [dict get $info Gx]}]
@@ -261,7 +226,7 @@ proc row_height {row} {
         foreach item [lindex $seg 5] {
             if {[lindex $item 0] eq "f"} continue
             lassign $item kind left model w l
-            set h [expr {max($h, [dict get [measure $model $w $l] height])}]
+            set h [expr {max($h, [dict get [shape $model $w $l] height])}]
         }
     }
     return $h
@@ -287,7 +252,7 @@ foreach seg $placed {
         if {$model eq "sg13_lv_pmos"} { set pmos 1 }
         box values [format %.3fum $left] [format %.3fum $y0] [format %.3fum $left] [format %.3fum $y0]
         magic::gencell sg13g2::$model m[incr index] w $w l $l nf 1 guard 0 viasrc 0 viadrn 0 topc 1 botc 0 {*}[gate_shape $l]
-        set info [measure $model $w $l]
+        set info [shape $model $w $l]
         foreach terminal {D S} netname [list $lnet $rnet] {
             set px [expr {$left + [dict get $info ${terminal}x]}]
             set top [expr {$y0 + [dict get $info ${terminal}y]}]

@@ -10,7 +10,7 @@ layout: $(LAYOUT_BUILD)/kadrix_core.gds $(LAYOUT_BUILD)/kadrix_ls.gds layout-sch
 
 # Draw the core in Magic, then add the rhigh layers that Magic leaves out
 # Magic reports script errors but still exits 0, so the log is checked.
-$(LAYOUT_BUILD)/kadrix_core.gds: layout/kadrix_core.tcl layout/rhigh_layers.py
+$(LAYOUT_BUILD)/kadrix_core.gds: layout/kadrix_core.tcl layout/paint.tcl layout/rhigh_layers.py
 	@mkdir -p $(LAYOUT_BUILD)
 	rm -f $(LAYOUT_BUILD)/*.mag $(LAYOUT_BUILD)/kadrix_core_magic.gds $@
 	@echo "drawing kadrix_core in Magic, log in $(LAYOUT_BUILD)/magic.log"
@@ -22,7 +22,7 @@ $(LAYOUT_BUILD)/kadrix_core.gds: layout/kadrix_core.tcl layout/rhigh_layers.py
 
 # Draw the level shifter in Magic, in a folder of its own, so that its device
 # cells never meet the core's .mag files when both are drawn at once
-$(LAYOUT_BUILD)/kadrix_ls.gds: layout/kadrix_ls.tcl
+$(LAYOUT_BUILD)/kadrix_ls.gds: layout/kadrix_ls.tcl layout/paint.tcl
 	@mkdir -p $(LAYOUT_BUILD)/kadrix_ls
 	rm -f $(LAYOUT_BUILD)/kadrix_ls/*.mag $@
 	@echo "drawing kadrix_ls in Magic, log in $(LAYOUT_BUILD)/kadrix_ls/magic.log"

@@ -21,59 +21,68 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from a `.ci/run` on a clean clone of commit 434b3b4 (empty HOME, 8 cores,
-106 minutes of wall time, 794 CPU minutes, closing line "138 passed, 0 failed").
+The figures below come from a `.ci/run` on a clean clone of commit cce9fc8 (empty HOME, 8 cores,
+72 minutes of wall time, 508 CPU minutes, closing line "156 passed, 0 failed").
 `signoff run signoff/kadrix.toml` ended SIGNOFF OPEN: every built row is met and every failing row
 stands in `signoff/pending`; `signoff/kadrix_core.toml` ended SIGNOFF PASS with the core at
-28,758 um2. fref_drift, sensitivity, power, the conversions and the supply row are simulated on
-the core extracted from its layout (C only, Magic), with the level shifters and clock buffers as
-schematic leaves. The settle and stability rows still take the schematic leaves with estimated
-wire loads and junction areas (settle: `signoff/pending`, settle-extracted). signoff's own table
-marks every row "met on the schematic", because kadrix_ls is not drawn and is simulated from its
-netlist in every bench (`signoff/pending`, shifter-layout).
+28,758 um2 and the level shifter at 989.8 um2. fref_drift, sensitivity, power, the conversions and
+the supply row are simulated on the core and shifters extracted from their layouts (C only, Magic),
+with the clock buffers from the kit's layout, and signoff marks them "met". The settle and
+stability rows still take the core's schematic leaves with estimated wire loads and junction areas,
+with the drawn shifters, and signoff marks them "met on the schematic" (settle:
+`signoff/pending`, settle-extracted).
 
 | Row | Limit | tt | ss | ff | Bench | Core |
 |---|---|---|---|---|---|---|
-| fref_drift | at most 5 % | 2.01 % (code 3) | 1.57 % (code 3) | 1.69 % (code 3) | trim | extracted |
-| sensitivity | at least 0.3 %/K | 0.571 %/K | 0.668 %/K | 0.454 %/K | sensitivity | extracted |
-| power | at most 200 nW | 90.2 nW | | | power | extracted |
-| settle | at most 500 us | | 271.4 us | | settle | schematic |
-| pm_ref | at least 45 deg | 76.3 deg | 78.1 deg | 73.1 deg | stability | schematic |
-| pm_sen | at least 45 deg | 75.0 deg | 77.5 deg | 71.2 deg | stability | schematic |
-| conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 | codes 15 and 25, rise 10 | codes 29 and 40, rise 11 | conversion | extracted |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.26 C | 0.21 C | 0.13 C | supply | extracted |
+| fref_drift | at most 5 % | 1.98 % (code 3) | 1.73 % (code 3) | 1.53 % (code 3) | trim | extracted |
+| sensitivity | at least 0.3 %/K | 0.566 %/K | 0.654 %/K | 0.451 %/K | sensitivity | extracted |
+| power | at most 200 nW | 109.1 nW | | | power | extracted |
+| settle | at most 500 us | | 240.7 us | | settle | schematic |
+| pm_ref | at least 45 deg | 76.6 deg | 78.4 deg | 73.6 deg | stability | schematic |
+| pm_sen | at least 45 deg | 75.2 deg | 77.5 deg | 71.7 deg | stability | schematic |
+| conversion_typical, conversion | at least 1 LSB | codes 21 and 32, rise 11 | codes 16 and 25, rise 9 | codes 29 and 39, rise 10 | conversion | extracted |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.40 C | 0.47 C | 0.08 C | supply | extracted |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) | |
 | core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.510 % | 0.200 % | core_alpha | extracted |
 
 On the extracted core the rings run about 30 % slower than on the schematic (f_ref at code 3 and
 27 C in a fixed-code deck at tt, outside the project: 101.8 kHz against 144.2 kHz), because each
 ring stage node carries 5.5 to 6.8 fF of drawn wiring. The rows, which are ratios, move far less.
+The supply row rose from 0.26, 0.21 and 0.13 C (CI run of commit 434b3b4, schematic shifters and
+the configuration's tolerances) to 0.40, 0.47 and 0.08 C. That run differs in both the drawn
+shifters and reltol 1e-3, and which of the two moved the row was not run apart. The row is a
+stretch row and gates nothing.
 
-The same run printed the CPU minutes of each command bench (`scripts/cpu_table.tcl`; the stability
-and power decks are not timed):
+The same run printed the CPU minutes of each command bench (`scripts/cpu_table.tcl`; the stability,
+power and core_alpha decks are not timed). No deck stopped early, so none ran again tight.
 
 | Bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| conversion | 79.3 | 79.3 | 76.1 | 234.7 |
-| sensitivity | 45.0 | 46.9 | 93.5 | 185.3 |
-| settle | - | 26.7 | - | 26.7 |
-| supply | 21.9 | 24.9 | 51.1 | 97.9 |
-| trim | 51.2 | 52.5 | 108.1 | 211.8 |
+| conversion | 55.2 | 54.8 | 47.1 | 157.0 |
+| sensitivity | 7.0 | 8.7 | 14.2 | 29.9 |
+| settle | - | 32.7 | - | 32.7 |
+| supply | 14.9 | 18.5 | 28.4 | 61.8 |
+| trim | 47.7 | 50.4 | 81.4 | 179.6 |
 
-The ff code searches and the conversions dominate; the architecture's budget is 125 CPU minutes for
-the whole of CI (`signoff/pending`, simulation-cost).
+The code searches, which run at the configuration's tolerances, and the conversions dominate. The
+architecture's budget is 125 CPU minutes for the whole of CI (`signoff/pending`, simulation-cost).
 
-On the extracted core the power bench of the same run reads 75.1 nA at tt: 64.8 nA into the core (bias,
-both regulators and both rings), 6.2 and 4.2 nA in the level shifters, and 1.9 nA in the clock
-buffers apart. With en low the macro draws 9.9 nA: 5.6 nA in the core and 2.2 nA in each level
-shifter. On the schematic leaves (power bench of the CI run of commit 9974926, now
-`make power-split`) the split was bias 15.4 nA, the regulators 27.5 and 22.2 nA with their rings
-(5.0 and 1.7 nA), and with en low 5.1 nA in the bias cell (the bench current's input leg), 0.25 and
-0.27 nA in the regulators and nothing measurable in the rings. The OTA tail nodes sit at 292 mV
-and the pass gates at 0.91 and 0.93 V at tt (stability bench). The rings leave their balance point
-from the seeded tap noise: at ss on the schematic both are within 1 % of their final frequency
-227 to 271 us after en, but on the extracted core the reference ring at code 0 takes 554 us
-(`make settle-extracted`, `signoff/pending`). `make ring-ls` gives the shifter's charge per ring cycle:
+The power bench of the same run reads 90.9 nA at tt: 65.4 nA into the core (bias, both regulators
+and both rings), 16.9 and 8.6 nA in the reference and sensor level shifters, and 4.9 nA in the clock
+buffers apart. With en low the macro draws 10.0 nA: 5.6 nA in the core and 2.2 nA in each level
+shifter. The drawn shifters draw more than their schematics did (6.2 and 4.2 nA, with 1.9 nA in the
+buffers, CI run of commit 434b3b4), because their wiring loads the latch and the output inverter
+(`signoff/pending`, shifter-charge). On the schematic leaves (power bench of the CI run of commit
+9974926, now `make power-split`) the split was bias 15.4 nA, the regulators 27.5 and 22.2 nA with
+their rings (5.0 and 1.7 nA), and with en low 5.1 nA in the bias cell (the bench current's input
+leg), 0.25 and 0.27 nA in the regulators and nothing measurable in the rings. The OTA tail nodes
+sit at 292 mV and the pass gates at 0.91 and 0.93 V at tt (stability bench). The rings leave their
+balance point from the seeded tap noise: at ss on the schematic core both are within 1 % of their
+final frequency 211 to 241 us after en, but on the extracted core the reference ring at code 0
+takes 554 us (`make settle-extracted`, `signoff/pending`). The same settle run puts the sensor ring
+within 0.1 % only 923.5 us after en, 177 us after the 128-cycle warm-up ends at code 7
+(`signoff/pending`, warmup-sensor). `make ring-ls` gives the schematic shifter's charge per ring
+cycle:
 
 | Corner | Ring | Charge from vdd | Charge from va | Current with en low | Points per period |
 |---|---|---|---|---|---|
@@ -102,13 +111,14 @@ source, runs `make test` and `signoff run` on every configuration in `signoff/`,
 `N passed, N failed` last, after its wall time and the CPU time of its children. Before that it
 prints the CPU minutes of each bench at each corner (`scripts/cpu_table.tcl`, from the
 `cpu_seconds` line that bash's `time` writes beside each deck of a command bench; the stability
-and power decks, which signoff runs itself, are listed as not timed). A whole CI run takes well
-over an hour on 8 cores, far above the 30-minute aim: each whole-circuit transient still costs
-about 950 time points a reference period, each dearer than before because of the divider units,
-and the code searches at ff are the longest runs (`signoff/pending`, simulator options below).
-`make conversion` prints its progress every 200 us of simulated time; on the extracted core it took
-38 minutes of wall time at tt, with other benches sharing the machine (66 CPU minutes for its two
-decks).
+and power decks, which signoff runs itself, are listed as not timed). A whole CI run takes about
+72 minutes on 8 cores (CI run of commit cce9fc8), far above the 30-minute aim: each whole-circuit
+transient still costs about 470 time points a reference period at reltol 1e-3 and 980 at the
+configuration's options, each dearer because of the divider units, and the code searches at ff
+are the longest runs (`signoff/pending`, simulator options below). `make conversion` prints its
+progress every 200 us of simulated time; on the extracted core and shifters it took 49 minutes of
+wall time at tt in that CI run, with other benches sharing the machine (55 CPU minutes for its
+two decks).
 
 `make help` lists every target.
 
@@ -119,8 +129,8 @@ decks).
 | kadrix_bias | xschem leaf | PMOS input diode for the 5 nA bench current, enabled PMOS mirror, Vb diode (PMOS W 0.5 um, L 5 um) with 1 pF, NMOS bias diode for the OTA tails |
 | kadrix_reg | xschem leaf | five-transistor OTA (NMOS pair in weak inversion), PMOS pass device, divider of 132 rhigh units (0.7 um by 73.5 um) with taps for alpha 1.0732 to 1.2110, transmission-gate selector with the `unity` input, 1 pF Miller capacitor with a 14-unit zero resistor, 1 pF decoupling, va held at vss while en is low |
 | kadrix_ring | xschem leaf | five inverters, each pull-up and pull-down a stack of three short devices, 17 fF cap_cmim on every stage |
-| kadrix_ls | xschem leaf | three sharpening inverters on va, cross-coupled latch with a limited tail, starved output inverter; en low clears the latch so the output rests low |
-| kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl`; the benches of `signoff/kadrix.toml` take it extracted from that layout, except the settle and stability benches, which take the schematic leaves |
+| kadrix_ls | xschem leaf and layout | three sharpening inverters on va, cross-coupled latch with a limited tail, starved output inverter; en low clears the latch so the output rests low. Drawn by `layout/kadrix_ls.tcl`, and simulated extracted in every bench |
+| kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl`; the benches of `signoff/kadrix.toml` take it extracted from that layout, except the settle and stability benches, which take the schematic leaves of the core |
 | kadrix_analog | SPICE | kadrix_core, both level shifters, each loading one sg13g2_buf_1 (`spice/kadrix_analog.spice`) |
 | kadrix_ctrl | SystemVerilog | conversion control, `rtl/kadrix_ctrl.sv` |
 
@@ -170,13 +180,21 @@ and the rings. `make layout-picture` redraws `doc/kadrix_core_layout.png`.
 
 ![kadrix_core layout](doc/kadrix_core_layout.png)
 
-`signoff/kadrix_core.toml` signs off the drawn core alone: drc, lvs, pex, the row core_alpha (the
-reference regulator's Va/Vb at code 3 and the sensor's at unity, on the extracted netlist), and the
+`make layout` also draws kadrix_ls with `layout/kadrix_ls.tcl` into `build/layout/kadrix_ls.gds`:
+two device rows of about 75 um by 13 um, 989.8 um2, with Metal1 channel tracks between them. Both
+shifters of the macro are instances of this one cell. Both scripts take their painting procedures
+from `layout/paint.tcl`. The drawn wiring loads the shifter more than the schematic's estimates
+did (latch about 8 fF against 1 fF and sharp_out 5.9 fF in `signoff extract`, 78 fF of wiring in
+all). The clock buffers are simulated from the kit's own layout of sg13g2_buf_1.
+
+`signoff/kadrix_core.toml` signs off the drawn core and the drawn shifter: drc, lvs, pex, the row
+core_alpha (the reference regulator's Va/Vb at code 3 and the sensor's at unity, on the extracted
+netlist), and the
 planted fault `tests/faults/layout_tap_short.patch`, a divider tap shorted to its neighbour, which
 lvs catches. The wire estimates (cparasitic) of the schematics are left out of the LVS netlist.
 Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, alike in both rings.
-`signoff/kadrix.toml` simulates this extracted core in every bench but the settle and stability
-benches (Results above).
+`signoff/kadrix.toml` simulates the extracted core in every bench but the settle and stability
+benches, and the extracted shifter in every bench (Results above).
 
 ## Benches
 
@@ -203,14 +221,14 @@ their balance point as va rises. `make alpha-sweep` writes `doc/alpha_sweep.rst`
 ### Simulator options
 
 The configuration sets the options below for every simulation; signoff adds the seed and one
-thread. The transient decks of the command benches then set klu and reltol 1e-3 themselves, and
-the power decks set klu.
+thread. The transient decks of the command benches then set klu, the fixed-code and conversion
+decks also reltol 1e-3, and the power decks set klu.
 
 | Option | Value | Why |
 |---|---|---|
 | klu | whole-circuit transients | the KLU sparse solver in place of Sparse 1.3, set by each transient deck of the command benches and by the power decks rather than by the configuration. On the fixed-code deck at tt (code 3, 420 us, four decks side by side, outside the project) it took the same time points to within 0.01 % and gave f_ref within 0.0002 %, with 11 % less CPU on the schematic core (238 s against 267 s) and 35 % less on the extracted core (263 s against 408 s). The stability deck keeps Sparse 1.3: with KLU its first operating point failed gmin and source stepping ("singular matrix" on an rhigh unit's inner node) and fell back to a transient operating point, where Sparse 1.3's source stepping converges. The kit's start-up file warns that KLU does not yet serve every simulation. |
 | method | gear | the trapezoidal rule stopped with "timestep too small" on a ring alone at tt, and with reltol 1e-3 on the extracted core |
-| reltol | 1e-4, and 1e-3 in the command benches' transients | Newton convergence. The command benches' transient decks set 1e-3 with steps of at most 0.1 us, which halves the time points (table below). A deck that stops early all the same starts again at once as NAME_tight at 1e-4 with steps of up to 0.5 us, and the bench log says so. The stability and power decks keep 1e-4. |
+| reltol | 1e-4, and 1e-3 in the fixed-code and conversion decks | Newton convergence. The fixed-code decks (trim at 35 C, sensitivity, supply) and the conversion decks set 1e-3 with steps of at most 0.1 us, which halves the time points (table below). A deck that stops early all the same starts again at once as NAME_tight at 1e-4 with steps of up to 0.5 us, and the bench log says so. The code searches and the settle bench, which take code 0, where 1e-3 stopped the ss and ff searches (`doc/failures.rst`), and the stability and power decks keep 1e-4. |
 | abstol | 1e-15 | the rings and bias legs run at nanoamperes |
 | vntol | 1e-7 | sub-threshold swings of 0.22 to 0.5 V |
 | chgtol | 1e-16 | charge truncation tolerance; 1e-15 took a third fewer time points but stopped once at ss, and 1e-17 took 4 % more |
@@ -242,6 +260,7 @@ Up to eight runs shared the machine, so CPU seconds compare only roughly.
 | reltol 1e-3, steps of 0.2 us at most | ss, code search at 0 C | stopped at 262.1 us | | | |
 | reltol 3e-4 | ss, code search at 0 C | stopped at 334.1 us | | | |
 | reltol 1e-3, steps of 0.1 us at most | ss, code search at 0 C | ran to 700 us, 13 % more points than steps of up to 0.5 us | | | 321 s |
+| reltol 1e-3, steps of 0.1 us at most | ss and ff code searches at 0 C to their end (CI run of commit 9a76858) | stopped at 1454.4 and 827.8 us, during code 0 | | | |
 
 A third of the time points are rejected for truncation error at reltol 1e-3 (6,690 of 20,582
 at tt), and an itl4 of 30 left the accepted and rejected points unchanged. Every stop is
