@@ -201,7 +201,7 @@ benches, and the extracted shifter in every bench (Results above).
 | Bench | How it runs | Rows |
 |---|---|---|
 | conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
-| trim | `benches/trim.tcl`: all eight codes stepped down from 7 inside one transient at 0 and at 70 C (240 us for the first and 100 us for each next, each read over its last 50 us; 400, 160 and 100 us at ss; 240, 90 and 50 us at ff), the flattest code kept, its readings at 0 and 70 C taken from the search, and that code held at 35 C (read from 240 to 420 us, 400 to 760 us at ss, 240 to 400 us at ff) | fref_drift |
+| trim | `benches/trim.tcl`: all eight codes stepped down from 7 inside one transient at 0 and at 70 C (240 us for the first and 100 us for each next, each read over its last 50 us; 400, 160 and 100 us at ss; 240, 90 and 50 us at ff), the flattest code kept, its readings at 0 and 70 C taken from the search, and that code held at 35 C (read from 240 to 420 us, 400 to 760 us at ss, 240 to 400 us at ff). The searches run at reltol 1e-4 and the 35 C deck at 1e-3, which read f_ref 0.02 to 0.14 % high on the fixed-code decks, so fref_drift carries up to that much | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the ratio at 30 and 40 C at the typical flattest code 3, which the trim bench keeps at every corner (one code more lowers the reference tempco by 0.06 to 0.08 %/K, trim bench's search tables) | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl`: both rings from en rising, times to 1 % of final (single periods) and 0.1 % (averaged over five reference or four sensor periods), and their margin to the 128-period warm-up, at codes 0 and 7 | settle |
