@@ -276,9 +276,10 @@ unit swapped for a plain resistor in a test copy.
 These make targets run benches that CI leaves out, through `signoff sim`, and write their tables
 into `doc/` whatever `signoff sim` returns, so that missed rows are kept; a run that printed no figures leaves no table. `benches/studies.toml` holds the
 benches and the crossing corners that only they use; it lies outside `signoff/`, so CI does not run
-it, and it repeats the main configuration's simulator options. The crossings, injection and
-mismatch tables in `doc/` were made on the schematic core, before the main configuration took the
-extracted one; each table says which.
+it, and it repeats the main configuration's simulator options. The crossings and injection tables in
+`doc/` were made on the schematic core, before the main configuration took the extracted one. The
+mismatch table at tt was made on the extracted core and shifters; the ss and ff seeds are not run
+yet (`signoff/pending`, mismatch). Each table says which core it ran.
 
 | Target | Runs | Writes |
 |---|---|---|
@@ -295,7 +296,7 @@ extracted one; each table says which.
 | `doc/design_review.rst` | findings of the plan reviews, with the run that covers each |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
 | `doc/alpha_sweep.rst` | f_ref at every trim code and f_sen at 0 and 70 C, typical schematic |
-| `doc/mismatch_tt.rst` | kept code and fref_drift of the mismatch seeds run at tt, and which sensitivity runs are missing |
+| `doc/mismatch_tt.rst` | kept code, fref_drift and sensitivity of 10 mismatch seeds at tt, extracted core |
 | `doc/injection.rst` | the ratio across 1/3 in 0.5 C steps, and whether it locks |
 | `doc/crossings.rst` | both clocks and both phase margins at the crossing corners |
 | `doc/kadrix_core_layout.png` | the drawn core |
