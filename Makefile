@@ -54,8 +54,8 @@ signoff: all
 
 # Sweep the trim codes on the typical schematic and keep the table
 alpha-sweep: all
-	signoff sim $(CONFIG) trim --corner tt
-	tclsh scripts/alpha_table.tcl build/signoff/kadrix.sim.trim/spec/trim/tt/alpha_search.txt > doc/alpha_sweep.rst
+	signoff sim benches/studies.toml alpha_sweep --corner tt
+	tclsh scripts/alpha_table.tcl build/signoff/studies.sim.alpha_sweep/spec/alpha_sweep/tt/alpha_search.txt > doc/alpha_sweep.rst
 
 -include mk/*.mk
 

@@ -60,5 +60,8 @@ if error_sen > error_ref
   let alpha_error_pct = error_sen
 end
 echo "alpha_error_pct = $&alpha_error_pct"
+
+* Print the analysis CPU time for the CI table
+rusage time
 .endc
 .end

@@ -72,6 +72,7 @@ echo "core_power_nw = $&core_power_nw"
 
 * Hold en low for the idle current, en_at being 1 s
 alterparam en_at=1
+rusage time
 reset
 tran 0.1u 150u 0 0.5u uic
 meas tran idle avg i(vdd) from=80u to=150u
@@ -91,5 +92,8 @@ let i_idle_ls_sen_na = idle_ls_sen*1e9
 echo "i_idle_ls_sen_na = $&i_idle_ls_sen_na"
 let i_idle_clock_buffers_na = -idle_logic*1e9
 echo "i_idle_clock_buffers_na = $&i_idle_clock_buffers_na"
+
+* Print the analysis CPU time for the CI table
+rusage time
 .endc
 .end

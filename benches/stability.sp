@@ -169,6 +169,7 @@ foreach b2 0 1
       alterparam b2 = $b2
       alterparam rload_ref = $rload_ref
       alterparam cload_ref = $cload_ref
+      rusage time
       reset
 
       * operating point
@@ -232,6 +233,9 @@ if $failed = 0
 else
   echo "stability: a measurement failed, no figures printed"
 end
+
+* Print the analysis CPU time for the CI table
+rusage time
 .endc
 
 .end

@@ -1,13 +1,13 @@
 # KADRIX reference trim bench
 source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 
-# Search the code at both insertions
+# Bracket the flattest code at both insertions
 set search [kadrix::alpha_search $folder $vdd]
 set code [dict get $search code]
 kadrix::write_search_table $search [file join $folder alpha_search.txt]
 puts "trim_code = $code"
 foreach temperature {0 70} {
-    foreach step {0 1 2 3 4 5 6 7} {
+    foreach step [lsort -integer [dict keys [dict get $search ref $temperature]]] {
         puts [format "fref_code%d_%dc_khz = %.3f" $step $temperature [expr {[dict get $search ref $temperature $step] / 1e3}]]
     }
     puts [format "fsen_%dc_khz = %.3f" $temperature [expr {[dict get $search sen $temperature] / 1e3}]]

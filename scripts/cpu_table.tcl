@@ -1,8 +1,4 @@
 # KADRIX CPU table of a sign-off run
-# Reads the run folders that signoff leaves under build/signoff/NAME/spec and
-# prints the CPU minutes of each bench at each corner, from the cpu_seconds
-# lines that kadrix::timed_ngspice writes beside each deck. Decks that signoff
-# runs itself (run.sp) carry no such line and are listed as not timed.
 if {[llength $argv] < 1} {
     puts stderr "usage: tclsh scripts/cpu_table.tcl SPEC_FOLDER ..."
     exit 2
@@ -23,6 +19,34 @@ proc cpu_seconds {path} {
 }
 
 # Order corners as the configuration does, others after them
+# Add up ngspice's analysis times in the log of a deck that signoff runs
+# Each deck prints "rusage time" before every reset and at its end, because a
+# reset starts the count again. Parsing and loading are left out.
+proc analysis_seconds {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set total 0.0
+    set found 0
+    foreach line [split $text "\n"] {
+        if {![string match "Total analysis time*" $line]} {
+            continue
+        }
+        if {![regexp {^Total analysis time \(seconds\) = ([0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?)\s*$} $line -> seconds]} {
+            error "unparsed analysis time line in $path: $line"
+        }
+        set total [expr {$total + $seconds}]
+        incr found
+    }
+    if {$found == 0} {
+        error "no analysis time in $path"
+    }
+    return $total
+}
+
 proc corner_order {a b} {
     set rank {tt 0 ss 1 ff 2}
     set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 3}]
@@ -35,7 +59,6 @@ proc corner_order {a b} {
 
 # Sum each bench's decks at each corner
 set minutes [dict create]
-set untimed {}
 set corners {}
 foreach spec $argv {
     if {![file isdirectory $spec]} {
@@ -54,10 +77,11 @@ foreach spec $argv {
             set timed 0
             foreach deck $decks {
                 if {[file tail $deck] eq "run.sp"} {
-                    lappend untimed "$bench $corner"
-                    continue
+                    set reader [list analysis_seconds [file join $corner_dir run.log]]
+                } else {
+                    set reader [list cpu_seconds [file rootname $deck].cpu]
                 }
-                if {[catch {cpu_seconds [file rootname $deck].cpu} seconds]} {
+                if {[catch $reader seconds]} {
                     puts stderr $seconds
                     exit 1
                 }
@@ -99,6 +123,3 @@ foreach bench [lsort [dict keys $minutes]] {
     puts "| $bench | [join $row { | }] | [format %.1f $sum] |"
 }
 puts [format "timed CPU minutes = %.1f" $grand]
-foreach entry $untimed {
-    puts "not timed: $entry (a deck that signoff runs itself)"
-}

@@ -192,6 +192,75 @@ proc kadrix::pick_code {cold hot {codes {0 1 2 3 4 5 6 7}}} {
     return $best
 }
 
+# Decide the next codes of a bracketing code search
+# The change of f_ref from the cold to the hot insertion falls as the code
+# rises, so the flattest code sits where the change crosses zero. Given the
+# readings of the codes read so far, this returns {kept CODE} once the
+# crossing is bracketed or an end code is reached, else {next CODES} with the
+# unread neighbours on the side where the crossing lies.
+proc kadrix::bracket_codes {cold hot {lowest 0} {highest 7}} {
+    set codes [lsort -integer [dict keys $cold]]
+    if {[llength $codes] == 0} {
+        error "no readings to bracket"
+    }
+    kadrix::check_readings $cold $codes "cold insertion"
+    kadrix::check_readings $hot $codes "hot insertion"
+    set previous {}
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < $lowest || $code > $highest} {
+            error "code '$code' lies outside $lowest to $highest"
+        }
+        set change [expr {double([dict get $hot $code]) / [dict get $cold $code] - 1.0}]
+        if {$previous ne {} && $change > $previous} {
+            error "the change rises from [format %+.3f%% [expr {$previous * 100}]] to [format %+.3f%% [expr {$change * 100}]] at code $code, so it is not monotonic"
+        }
+        dict set changes $code $change
+        set previous $change
+    }
+
+    # Find the lowest code read whose change is at or below zero
+    set first_low {}
+    foreach code $codes {
+        if {[dict get $changes $code] <= 0} {
+            set first_low $code
+            break
+        }
+    }
+
+    # Every code read runs fast when hot: look higher, or keep the top code
+    if {$first_low eq {}} {
+        set top [lindex $codes end]
+        if {$top == $highest} {
+            return [list kept $top]
+        }
+        return [list next [kadrix::unread_codes [list [expr {$top + 1}] [expr {$top + 2}]] $codes $lowest $highest]]
+    }
+
+    # The crossing lies below the lowest code read: look lower
+    set below [expr {$first_low - 1}]
+    if {$first_low > $lowest && ![dict exists $changes $below]} {
+        return [list next [kadrix::unread_codes [list [expr {$first_low - 2}] $below] $codes $lowest $highest]]
+    }
+
+    # Bracketed: keep the smaller change, the lower code on a tie
+    if {$first_low == $lowest} {
+        return [list kept $first_low]
+    }
+    set pair [list $below $first_low]
+    return [list kept [kadrix::pick_code [dict filter $cold key {*}$pair] [dict filter $hot key {*}$pair] $pair]]
+}
+
+# Keep the candidate codes that lie in range and are not read yet
+proc kadrix::unread_codes {candidates read lowest highest} {
+    set result {}
+    foreach code $candidates {
+        if {$code >= $lowest && $code <= $highest && $code ni $read} {
+            lappend result $code
+        }
+    }
+    return $result
+}
+
 # Largest deviation in percent of any reading from the reference reading
 proc kadrix::drift_pct {readings reference_key} {
     if {![dict exists $readings $reference_key]} {

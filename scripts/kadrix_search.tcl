@@ -47,30 +47,75 @@ proc kadrix::set_search_timing {process} {
     }
 }
 
-# Step all eight codes inside one transient per insertion and keep the flattest
-proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
+# Search the flattest code at both insertions
+# The bracketing search reads codes 2 to 4 first, around the typical code,
+# and then two codes at a time on the side where the change of f_ref crosses
+# zero, since that change falls as the code rises. The full search steps all
+# eight codes in one transient and serves the alpha sweep.
+proc kadrix::alpha_search {folder vdd {mode bracket} {temperatures {0 70}}} {
+    switch -- $mode {
+        bracket { set codes {2 3 4} }
+        full { set codes {7 6 5 4 3 2 1 0} }
+        default { error "search mode '$mode' is neither bracket nor full" }
+    }
+    set result [dict create temperatures $temperatures]
+    lassign $temperatures cold_temperature hot_temperature
+    set cold {}
+    set hot {}
+
+    # Read rounds until the crossing is bracketed, four at most
+    for {set round 1} {$round <= 4} {incr round} {
+        set part [kadrix::read_codes $folder $vdd $codes $round $temperatures]
+        if {$round == 1} {
+            foreach temperature $temperatures {
+                dict set result sen $temperature [dict get $part sen $temperature]
+                dict set result vb $temperature [dict get $part vb $temperature]
+            }
+        }
+        set cold [dict merge $cold [dict get $part ref $cold_temperature]]
+        set hot [dict merge $hot [dict get $part ref $hot_temperature]]
+        if {$mode eq "full"} {
+            set decision [list kept [kadrix::pick_code $cold $hot $codes]]
+        } else {
+            set decision [kadrix::bracket_codes $cold $hot]
+        }
+        if {[lindex $decision 0] eq "kept"} {
+            break
+        }
+        set codes [lindex $decision 1]
+        puts "search round $round: reading codes $codes next"
+    }
+    if {[lindex $decision 0] ne "kept"} {
+        error "no code kept after four search rounds"
+    }
+    dict set result ref $cold_temperature $cold
+    dict set result ref $hot_temperature $hot
+    dict set result code [lindex $decision 1]
+    return $result
+}
+
+# Step some codes inside one transient per insertion and read each
+# The first code also covers start-up from en, and each reading ends its
+# code's hold.
+proc kadrix::read_codes {folder vdd codes round temperatures} {
     variable search_first_us
     variable search_hold_us
     variable search_window_us
-    # Step down from the highest code, whose higher va starts the ring from
-    # its balance point soonest: at ss on the extracted core the reference
-    # ring left it 239 us after en at code 7 and 533 us at code 0.
-    set codes {7 6 5 4 3 2 1 0}
-    set stop [expr {$search_first_us + 7 * $search_hold_us}]
-    set result [dict create temperatures $temperatures]
+    set stop [expr {$search_first_us + ([llength $codes] - 1) * $search_hold_us}]
 
     # Run both insertions side by side
     set jobs {}
     foreach temperature $temperatures {
-        lappend jobs [list search_${temperature}c $temperature \
+        lappend jobs [list search${round}_${temperature}c $temperature \
             [kadrix::analog_fixture $vdd 10 [kadrix::trim_stepped $vdd $codes $search_first_us $search_hold_us]] \
             $stop {v(clk_ref) v(clk_sen) v(xcore.vb)}]
     }
     set waves [kadrix::run_transients $folder $jobs tight]
 
     # Read each code at the end of its hold
+    set result [dict create]
     foreach temperature $temperatures {
-        set wave [dict get $waves search_${temperature}c]
+        set wave [dict get $waves search${round}_${temperature}c]
         set readings {}
         foreach code $codes {
             set end [expr {$search_first_us + [lsearch -exact $codes $code] * $search_hold_us}]
@@ -84,9 +129,6 @@ proc kadrix::alpha_search {folder vdd {temperatures {0 70}}} {
         dict set result vb $temperature [kadrix::window_average [dict get $wave time] [dict get $wave v(xcore.vb)] \
             [expr {($search_first_us - $search_window_us) * 1e-6}] [expr {$stop * 1e-6}]]
     }
-    set cold [dict get $result ref [lindex $temperatures 0]]
-    set hot [dict get $result ref [lindex $temperatures end]]
-    dict set result code [kadrix::pick_code $cold $hot $codes]
     return $result
 }
 
@@ -97,6 +139,10 @@ proc kadrix::write_search_table {search path} {
     set handle [open $path w]
     puts $handle [format "%-5s %-6s %-14s %-14s %-10s" code alpha "f_ref ${cold} C" "f_ref ${hot} C" change]
     foreach code {0 1 2 3 4 5 6 7} {
+        if {![dict exists $search ref $cold $code]} {
+            puts $handle [format "%-5d %-6.4f not read" $code [lindex $alpha_of_code $code]]
+            continue
+        }
         set low [dict get $search ref $cold $code]
         set high [dict get $search ref $hot $code]
         puts $handle [format "%-5d %-6.4f %-14.3f %-14.3f %+.2f %%" $code [lindex $alpha_of_code $code] \

@@ -16,13 +16,13 @@ proc cpu_table {args} {
     exec tclsh $script {*}$folders
 }
 
-test cpu-sums {user and system seconds add up to minutes for each corner} -body {
+test cpu-sums {user and system seconds, and the analysis times of a signoff deck, add up to minutes} -body {
     set text [cpu_table cpu_good]
     list [regexp -line {^\| Bench \| tt \| ss \| ff \| all \|$} $text] \
         [regexp -line {^\| trim \| 2.0 \| 5.0 \| - \| 7.0 \|$} $text] \
         [regexp -line {^\| conversion \| - \| - \| 1.5 \| 1.5 \|$} $text] \
-        [regexp -line {^timed CPU minutes = 8.5$} $text] \
-        [regexp -line {^not timed: stability tt} $text] \
+        [regexp -line {^\| stability \| 1.0 \| - \| - \| 1.0 \|$} $text] \
+        [regexp -line {^timed CPU minutes = 9.5$} $text] \
         [regexp {ctrl_cases} $text]
 } -result {1 1 1 1 1 0}
 
@@ -34,9 +34,17 @@ test cpu-garbled {a garbled CPU line fails} -body {
     cpu_table cpu_garbled
 } -returnCodes error -match glob -result {*no cpu_seconds line in*}
 
-test cpu-untimed {a run with no timed deck fails} -body {
+test cpu-untimed {a signoff deck whose log has no analysis time fails} -body {
     cpu_table cpu_untimed
-} -returnCodes error -match glob -result {*no timed deck*}
+} -returnCodes error -match glob -result {*no analysis time in*run.log*}
+
+test cpu-analysis-garbled {a garbled analysis time fails} -body {
+    cpu_table cpu_garbled_analysis
+} -returnCodes error -match glob -result {*unparsed analysis time line*twelve*}
+
+test cpu-no-log {a signoff deck without its log fails} -body {
+    cpu_table cpu_nolog
+} -returnCodes error -match glob -result {*no log at*run.log*}
 
 test cpu-no-folder {a missing run folder fails} -body {
     cpu_table no_such_case

@@ -125,6 +125,68 @@ test pick-code-garbled {a reading that is not a positive number fails} -body {
     kadrix::pick_code {0 100 1 -5} {0 101 1 100} {0 1}
 } -returnCodes error -match glob -result {*not a positive number}
 
+# Typical readings in kHz at 0 and 70 C (alpha sweep, typical schematic)
+set sweep_cold {0 92.915 1 108.120 2 125.913 3 146.696 4 171.069 5 199.389 6 232.424 7 270.671}
+set sweep_hot {0 107.078 1 117.975 2 130.392 3 144.372 4 160.139 5 177.871 6 198.000 7 220.746}
+proc sweep_part {sweep codes} {
+    set result {}
+    foreach code $codes { dict set result $code [dict get $sweep $code] }
+    return $result
+}
+
+test bracket-known {codes 2 to 4 of the typical sweep keep code 3, as the full sweep does} -body {
+    kadrix::bracket_codes [sweep_part $sweep_cold {2 3 4}] [sweep_part $sweep_hot {2 3 4}]
+} -result {kept 3}
+
+test bracket-closer-side {the smaller change is kept on either side of the crossing} -body {
+    list [kadrix::bracket_codes {3 100 4 100} {3 101 4 97}] [kadrix::bracket_codes {3 100 4 100} {3 103 4 99}]
+} -result {{kept 3} {kept 4}}
+
+test bracket-key-order {readings given in another order keep the same code} -body {
+    kadrix::bracket_codes {4 171.069 2 125.913 3 146.696} {3 144.372 4 160.139 2 130.392}
+} -result {kept 3}
+
+test bracket-look-higher {codes that all run fast when hot ask for the two codes above} -body {
+    kadrix::bracket_codes [sweep_part $sweep_cold {0 1 2}] [sweep_part $sweep_hot {0 1 2}]
+} -result {next {3 4}}
+
+test bracket-look-lower {codes that all run slow when hot ask for the two codes below} -body {
+    kadrix::bracket_codes [sweep_part $sweep_cold {4 5}] [sweep_part $sweep_hot {4 5}]
+} -result {next {2 3}}
+
+test bracket-after-second-round {a second round below the first brackets the crossing} -body {
+    kadrix::bracket_codes [sweep_part $sweep_cold {2 3 4 5}] [sweep_part $sweep_hot {2 3 4 5}]
+} -result {kept 3}
+
+test bracket-ends {the end codes are kept when the crossing lies beyond them} -body {
+    list [kadrix::bracket_codes {6 100 7 100} {6 110 7 105}] [kadrix::bracket_codes {0 100 1 100} {0 99 1 95}] \
+        [kadrix::bracket_codes {1 100} {1 98}]
+} -result {{kept 7} {kept 0} {next 0}}
+
+test bracket-tie {a tie goes to the lower code} -body {
+    kadrix::bracket_codes {2 100 3 100} {2 102 3 98}
+} -result {kept 2}
+
+test bracket-not-monotonic {a change that rises with the code fails} -body {
+    kadrix::bracket_codes {2 100 3 100} {2 98 3 102}
+} -returnCodes error -match glob -result {*not monotonic}
+
+test bracket-missing {a code read at one insertion only fails} -body {
+    kadrix::bracket_codes {2 100 3 100} {2 102}
+} -returnCodes error -match glob -result {hot insertion has 1 readings*}
+
+test bracket-garbled {a reading that is not a positive number fails} -body {
+    kadrix::bracket_codes {2 100 3 abc} {2 102 3 98}
+} -returnCodes error -match glob -result {*not a positive number}
+
+test bracket-out-of-range {a code outside 0 to 7 fails} -body {
+    kadrix::bracket_codes {8 100} {8 98}
+} -returnCodes error -match glob -result {code '8' lies outside*}
+
+test bracket-empty {no readings fail} -body {
+    kadrix::bracket_codes {} {}
+} -returnCodes error -result {no readings to bracket}
+
 test drift-worst-either-sign {the worst deviation wins whichever side it lies} -body {
     list [format %.3f [kadrix::drift_pct {0 96 35 100 70 103} 35]] [format %.3f [kadrix::drift_pct {0 103 35 100 70 96} 35]]
 } -result {4.000 4.000}
