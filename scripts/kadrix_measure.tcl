@@ -159,6 +159,52 @@ proc kadrix::settle_time {edges start tolerance {final_periods 10} {average_peri
     return [expr {$settled - $start}]
 }
 
+# Reference periods until the mean over a conversion window stays settled
+# Each window spans window_periods reference periods from one reference edge.
+# The final frequency of each clock is its mean over the last window of the
+# run. The result is the number of reference periods from the first reference
+# edge to the first window from which every later window, of this clock and
+# of the reference alike, lies within tolerance of its final value. The
+# other clock's frequency in a window is taken over its whole periods inside
+# it, so it needs two edges at least there.
+proc kadrix::window_settle_periods {reference other window_periods tolerance} {
+    if {![string is integer -strict $window_periods] || $window_periods < 1} {
+        error "window_periods is '$window_periods', not a whole number of periods"
+    }
+    set count [llength $reference]
+    if {$count < 2 * $window_periods + 1} {
+        error "only $count reference edges, two windows of $window_periods periods need [expr {2 * $window_periods + 1}]"
+    }
+    set last_start [expr {$count - 1 - $window_periods}]
+    set final_from [lindex $reference $last_start]
+    set final_to [lindex $reference end]
+    set final_reference [kadrix::frequency [lrange $reference $last_start end] $window_periods]
+    if {$other ne {}} {
+        set final_other [kadrix::frequency [kadrix::edges_between $other $final_from $final_to] 1]
+    }
+
+    # Walk back from the last window to the first one out of tolerance
+    set settled 0
+    for {set start [expr {$last_start - 1}]} {$start >= 0} {incr start -1} {
+        set stop [expr {$start + $window_periods}]
+        set from [lindex $reference $start]
+        set to [lindex $reference $stop]
+        set error_share [expr {abs($window_periods / ($to - $from) / $final_reference - 1.0)}]
+        if {$other ne {}} {
+            set frequency [kadrix::frequency [kadrix::edges_between $other $from $to] 1]
+            set error_share [expr {max($error_share, abs($frequency / $final_other - 1.0))}]
+        }
+        if {$error_share > $tolerance} {
+            set settled [expr {$start + 1}]
+            break
+        }
+    }
+    if {$settled >= $last_start} {
+        error "the mean frequency is still moving in the last window"
+    }
+    return $settled
+}
+
 # Check a table of readings keyed by code
 proc kadrix::check_readings {readings codes what} {
     if {[dict size $readings] != [llength $codes]} {

@@ -103,6 +103,54 @@ test settle-average-garbled {a window that is not a whole number of periods fail
     kadrix::settle_time {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0.0 0.01 10 2.5
 } -returnCodes error -match glob -result {average_periods is '2.5'*}
 
+# Edges in seconds: count edges, each followed by a period in us, and so on
+proc edge_train {args} {
+    set edges {}
+    set time 0.0
+    foreach {count period} $args {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend edges [expr {$time * 1e-6}]
+            set time [expr {$time + $period}]
+        }
+    }
+    return $edges
+}
+
+test window-settle-known {the first window with no slow period counts from the first edge} -body {
+    kadrix::window_settle_periods [edge_train 50 20 300 10] {} 64 0.001
+} -result 50
+
+test window-settle-not-single {one slow period inside a window still counts against it} -body {
+    # A single 20 us period among 10 us ones moves a 64-period mean by 1.6 %
+    kadrix::window_settle_periods [edge_train 100 10 1 20 200 10] {} 64 0.001
+} -result 101
+
+test window-settle-tolerance {periods 0.5 % long pass the 0.1 % test once 12 or fewer remain in a window} -body {
+    list [kadrix::window_settle_periods [edge_train 100 10.05 300 10] {} 64 0.001] \
+        [kadrix::window_settle_periods [edge_train 100 10.05 300 10] {} 64 0.002]
+} -result {88 75}
+
+test window-settle-other {the other clock settles the window later than the reference} -body {
+    kadrix::window_settle_periods [edge_train 401 10] [edge_train 51 30 100 25] 64 0.001
+} -result 151
+
+test window-settle-other-order {a slow other clock and a fast one settle alike in either order} -body {
+    list [kadrix::window_settle_periods [edge_train 401 10] [edge_train 51 30 100 25] 64 0.001] \
+        [kadrix::window_settle_periods [edge_train 401 10] [edge_train 61 25 100 30] 64 0.001]
+} -result {151 151}
+
+test window-settle-moving {a clock still moving in its last window fails} -body {
+    kadrix::window_settle_periods [edge_train 100 20 40 10] {} 64 0.001
+} -returnCodes error -match glob -result {*still moving*}
+
+test window-settle-short {too few edges for two windows fail} -body {
+    kadrix::window_settle_periods [edge_train 100 10] {} 64 0.001
+} -returnCodes error -match glob -result {only 100 reference edges*}
+
+test window-settle-garbled {a window that is not a whole number of periods fails} -body {
+    kadrix::window_settle_periods [edge_train 300 10] {} 6.4 0.001
+} -returnCodes error -match glob -result {window_periods is '6.4'*}
+
 test pick-code-cold-first {the flattest code wins} -body {
     kadrix::pick_code {0 90 1 95 2 100 3 105} {0 99 1 98 2 101 3 90} {0 1 2 3}
 } -result 2
