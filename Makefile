@@ -21,7 +21,6 @@ help:
 	@echo "  signoff      signoff run on $(CONFIG), whole"
 	@echo "  alpha-sweep  f_ref at every trim code and f_sen at 0 and 70 C, typical schematic, into doc/alpha_sweep.rst"
 	@echo "  mismatch     trim and sensitivity on SAMPLES (10) mismatch seeds at CORNER, into doc/mismatch_CORNER.rst"
-	@echo "  settle-extracted  the settle bench at ss on the extracted core"
 	@echo "  power-split  each block's current at tt with en high and low, schematic leaves"
 	@echo "  injection    ratio across 1/3 in 0.5 C steps at tt, into doc/injection.rst"
 	@echo "  crossings    both clocks and both loops at ss_bcs, ff_lowv and ff_wcs, into doc/crossings.rst"

@@ -1,56 +1,76 @@
 # KADRIX start-up bench
 source [file join [file dirname [info script]] .. scripts kadrix_bench.tcl]
 set temperature [kadrix::env_value SIGNOFF_TEMP]
+set warmup [kadrix::warmup_periods]
 set en_us 10
-# Run long enough for 13 periods of the sensor ring at ss, which on the
-# extracted core leaves its balance point 390 us after en at 14.4 kHz
-set stop_us 1300
+set pulse_us 5
+set window_periods 64
 
-# Start from en rising at the lowest and highest trim codes
+# Fit the run to the process
+# The first phase holds two conversion windows of the slowest reference
+# ring after start-up, code 0, and the second phase, after en is pulsed
+# low, twelve periods of the sensor ring after start-up.
+switch -- [kadrix::env_value SIGNOFF_PROCESS] {
+    ss { lassign {4800 1300 1300} low_us after_us ramp_stop_us }
+    ff { lassign {1800 600 600} low_us after_us ramp_stop_us }
+    default { lassign {2600 800 800} low_us after_us ramp_stop_us }
+}
+set stop_us [expr {$low_us + $pulse_us + $after_us}]
+
+# Start at the lowest and highest codes with en pulsed low late in the run,
+# and at code 0 with en rising together with the supply
 set jobs {}
 foreach code {0 7} {
     lappend jobs [list settle_code$code $temperature \
-        [kadrix::analog_fixture $vdd $en_us [kadrix::trim_fixed $vdd $code]] \
+        [kadrix::analog_fixture $vdd [kadrix::en_pulse $vdd $en_us $low_us $pulse_us] [kadrix::trim_fixed $vdd $code]] \
         $stop_us {v(clk_ref) v(clk_sen)}]
 }
-set waves [kadrix::run_transients $folder $jobs tight]
+lappend jobs [list settle_ramp $temperature \
+    [kadrix::analog_fixture $vdd [kadrix::en_with_supply $vdd] [kadrix::trim_fixed $vdd 0]] \
+    $ramp_stop_us {v(clk_ref) v(clk_sen)}]
+set waves [kadrix::run_transients $folder $jobs]
 
-# Time each ring to 1 % and 0.1 % of its final frequency
+# Time each ring to 1 % of final after each rise of en
+# The final frequency of each phase is the mean of its last periods.
 set worst 0.0
-foreach code {0 7} {
-    unset -nocomplain warmup
-    set wave [dict get $waves settle_code$code]
-    foreach ring {ref sen} {
-        set edges [kadrix::rising_edges [dict get $wave time] [dict get $wave v(clk_$ring)] [expr {$vdd / 2.0}]]
-        set coarse [expr {[kadrix::settle_time $edges [expr {$en_us * 1e-6}] 0.01] * 1e6}]
-        puts [format "settle_%s_code%d_1pct_us = %.2f" $ring $code $coarse]
-        if {$coarse > $worst} {
-            set worst $coarse
-        }
-
-        # Average the 0.1 % test over several periods, since the tap noise
-        # jitters single periods by more than that. The sensor ring gives only
-        # about 13 periods in the run at ss on the extracted core, so it is
-        # held against its last 6. Report a ring that has not reached it,
-        # rather than fail the bench.
-        if {$ring eq "ref"} {
-            lassign {10 5} final_periods average_periods
-        } else {
-            lassign {6 4} final_periods average_periods
-        }
-        if {[catch {expr {[kadrix::settle_time $edges [expr {$en_us * 1e-6}] 0.001 $final_periods $average_periods] * 1e6}} fine]} {
-            puts "settle: $ring ring at code $code not within 0.1 % by $stop_us us ($fine)"
-            continue
-        }
-        puts [format "settle_%s_code%d_0p1pct_us = %.2f" $ring $code $fine]
-
-        # Compare with the logic's warm-up of 128 reference periods
-        if {$ring eq "ref"} {
-            set warmup [expr {128.0 / [kadrix::frequency [lrange $edges end-10 end] 10] * 1e6}]
-            puts [format "warmup_margin_code%d_us = %.2f" $code [expr {$warmup - $fine}]]
-        } elseif {[info exists warmup]} {
-            puts [format "warmup_margin_sen_code%d_us = %.2f" $code [expr {$warmup - $fine}]]
-        }
+proc report_settle {name edges start final_periods} {
+    upvar worst worst
+    set time [expr {[kadrix::settle_time $edges [expr {$start * 1e-6}] 0.01 $final_periods] * 1e6}]
+    puts [format "%s_1pct_us = %.2f" $name $time]
+    if {$time > $worst} {
+        set worst $time
     }
 }
+set threshold [expr {$vdd / 2.0}]
+foreach case {settle_code0 settle_code7 settle_ramp} {
+    set wave [dict get $waves $case]
+    foreach ring {ref sen} {
+        set edges($ring) [kadrix::rising_edges [dict get $wave time] [dict get $wave v(clk_$ring)] $threshold]
+    }
+    set final_periods [dict create ref 10 sen 6]
+    if {$case eq "settle_ramp"} {
+        foreach ring {ref sen} {
+            report_settle ${case}_$ring $edges($ring) 0 [dict get $final_periods $ring]
+        }
+        continue
+    }
+    set code [string range $case end end]
+    foreach ring {ref sen} {
+        set first [kadrix::edges_between $edges($ring) 0 [expr {$low_us * 1e-6}]]
+        set second [kadrix::edges_between $edges($ring) [expr {($low_us + $pulse_us) * 1e-6}] [expr {$stop_us * 1e-6}]]
+        report_settle settle_${ring}_code$code $first $en_us [dict get $final_periods $ring]
+        report_settle settle_${ring}_pulse_code$code $second [expr {$low_us + $pulse_us}] [dict get $final_periods $ring]
+    }
+
+    # Count reference periods until the mean over a conversion window of both
+    # clocks stays within 0.1 %, and compare with the logic's warm-up
+    set first_ref [kadrix::edges_between $edges(ref) 0 [expr {$low_us * 1e-6}]]
+    set first_sen [kadrix::edges_between $edges(sen) 0 [expr {$low_us * 1e-6}]]
+    set periods [kadrix::window_settle_periods $first_ref $first_sen $window_periods 0.001]
+    puts [format "warmup_needed_code%d_periods = %d" $code $periods]
+    puts [format "warmup_needed_code%d_us = %.2f" $code [expr {([lindex $first_ref $periods] - $en_us * 1e-6) * 1e6}]]
+    lappend margins [expr {$warmup - $periods}]
+}
+puts "warmup_periods = $warmup"
+puts "warmup_margin_periods = [tcl::mathfunc::min {*}$margins]"
 puts [format "settle_us = %.2f" $worst]

@@ -4,6 +4,16 @@ namespace eval kadrix {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# Read the logic's warm-up in reference periods from its source
+proc kadrix::warmup_periods {} {
+    variable root
+    set source [file join $root rtl kadrix_ctrl.sv]
+    if {![regexp {parameter\s+int\s+WARMUP\s*=\s*(\d+)} [kadrix::read_text $source] -> periods]} {
+        error "no WARMUP parameter in $source"
+    }
+    return $periods
+}
+
 # Read a required environment variable
 proc kadrix::env_value {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -106,19 +116,41 @@ proc kadrix::stopped_early {log} {
 # Supplies ramp up in 2 us from a start at zero (uic), because an operating
 # point leaves the rings and level shifters metastable. The bench current
 # comes from a sink with 10 GOhm and 100 fF across it, and logic inputs reach
-# the macro through 10 kOhm with 100 ns edges.
-proc kadrix::analog_fixture {vdd en_delay_us trim_source} {
+# the macro through 10 kOhm with 100 ns edges. en_wave is the PWL of en.
+proc kadrix::analog_fixture {vdd en_wave trim_source} {
+    if {[string is double -strict $en_wave]} {
+        set en_wave [kadrix::en_rise $vdd $en_wave]
+    }
     set lines [list \
         "Vdd vdd 0 PWL(0 0 2u $vdd)" \
         "Vddd vddd 0 PWL(0 0 2u $vdd)" \
         "Ibias ibias 0 5n" \
         "Rbias ibias 0 10G" \
         "Cbias ibias 0 100f" \
-        "Ven en_source 0 PWL(0 0 ${en_delay_us}u 0 [expr {$en_delay_us + 0.1}]u $vdd)" \
+        "Ven en_source 0 $en_wave" \
         "Ren en_source en 10k"]
     lappend lines {*}$trim_source
     lappend lines [kadrix::macro_lines]
     return [join $lines "\n"]
+}
+
+# en rising once, after the supply ramp
+proc kadrix::en_rise {vdd at_us} {
+    return "PWL(0 0 ${at_us}u 0 [expr {$at_us + 0.1}]u $vdd)"
+}
+
+# en rising, then low for width_us from low_us
+proc kadrix::en_pulse {vdd at_us low_us width_us} {
+    if {$low_us <= $at_us + 0.1 || $width_us <= 0.1} {
+        error "en pulse at $low_us us for $width_us us does not follow its rise at $at_us us"
+    }
+    set back [expr {$low_us + $width_us}]
+    return "PWL(0 0 ${at_us}u 0 [expr {$at_us + 0.1}]u $vdd ${low_us}u $vdd [expr {$low_us + 0.1}]u 0 ${back}u 0 [expr {$back + 0.1}]u $vdd)"
+}
+
+# en tied high, so that it rises with the supply ramp
+proc kadrix::en_with_supply {vdd} {
+    return "PWL(0 0 2u $vdd)"
 }
 
 # kadrix_analog expanded at top level, with noise at the ring taps

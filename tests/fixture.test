@@ -39,6 +39,35 @@ test stepped-codes {each hold carries its own code, least significant bit first}
     set codes
 } -result {0 1 2 3 4 5 6 7}
 
+# Pull the level of a PWL at a time in microseconds
+proc pwl_at {wave time_us} {
+    regexp {^PWL\((.*)\)$} $wave -> points
+    set level 0
+    foreach {time value} $points {
+        if {[string map {u {}} $time] <= $time_us} {
+            set level $value
+        }
+    }
+    return $level
+}
+
+test en-pulse {en rises, falls for its width, and rises again} -body {
+    set wave [kadrix::en_pulse 1.1 10 400 5]
+    list [pwl_at $wave 9] [pwl_at $wave 11] [pwl_at $wave 399] [pwl_at $wave 401] [pwl_at $wave 404.9] [pwl_at $wave 406]
+} -result {0 1.1 1.1 0 0 1.1}
+
+test en-pulse-order {a pulse before the rise fails} -body {
+    kadrix::en_pulse 1.1 10 5 5
+} -returnCodes error -match glob -result {*does not follow its rise*}
+
+test en-with-supply {en tied high follows the 2 us supply ramp} -body {
+    kadrix::en_with_supply 1.2
+} -result {PWL(0 0 2u 1.2)}
+
+test fixture-en-delay {a number for en gives one rise at that time} -body {
+    regexp -line {^Ven en_source 0 PWL\(0 0 10u 0 10.1u 1.2\)$} [kadrix::analog_fixture 1.2 10 {}]
+} -result 1
+
 test env-missing {a bench outside signoff fails at once} -body {
     unset -nocomplain ::env(SIGNOFF_KADRIX_NOKIT)
     kadrix::env_value SIGNOFF_KADRIX_NOKIT
