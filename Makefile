@@ -23,6 +23,7 @@ help:
 	@echo "  mismatch     trim and sensitivity on SAMPLES (10) mismatch seeds at CORNER, into doc/mismatch_CORNER.rst"
 	@echo "  settle-extracted  the settle bench at ss on the extracted core"
 	@echo "  power-split  each block's current at tt with en high and low, schematic leaves"
+	@echo "  start-shift  ring frequency with the start cell against a plain ring at tt, ss and ff"
 	@echo "  injection    ratio across 1/3 in 0.5 C steps at tt, into doc/injection.rst"
 	@echo "  crossings    both clocks and both loops at ss_bcs, ff_lowv and ff_wcs, into doc/crossings.rst"
 	@echo "  ctrl-cases   directed kadrix_ctrl testbench in Icarus"

@@ -5,13 +5,15 @@ KADRIX ring and level shifter
 .option method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-16 trtol=2
 .include corner.inc
 .include sg13g2_stdcell.spice
+.include kadrix_bias.spice
 .include kadrix_ring.spice
 .include kadrix_ls.spice
 .param t_off=1
 
-* Supply the shifter and its buffer
+* Supply the shifter, its buffer and the bias cell
 Vls vls 0 PWL(0 0 2u {vdd})
 Vbuf vbuf 0 PWL(0 0 2u {vdd})
+Vbias vbias 0 PWL(0 0 2u {vdd})
 
 * Feed the ring through 10 kOhm into 2 pF, collapsed at t_off as with en low
 Vsupply supply 0 PWL(0 0 2u {va} {t_off} {va} {t_off+0.1u} 0)
@@ -22,19 +24,21 @@ Cdecouple va_node 0 2p
 Vring va_node va_ring 0
 Vmeter va_node va_ls 0
 
+* Release the ring from the start timer, as in the macro
+* The bench current comes from a sink with 10 GOhm and 100 fF across it.
+Xbias vbias 0 en ibias vb nbias run kadrix_bias
+Ibias ibias 0 5n
+Rbias ibias 0 10G
+Cbias ibias 0 100f
+
 * Load the ring with the shifter, the clock buffer and its wire
-Xring va_ring 0 tap kadrix_ring
+Xring va_ring 0 tap run kadrix_ring
 Xls vls 0 va_ls en tap clk kadrix_ls
 Xbuf clk_buf clk vbuf 0 sg13g2_buf_1
 Xwire clk 0 cparasitic C=5f
 Xload clk_buf 0 cparasitic C=5f
 
-* Start the ring off its metastable point
-* Keep the step small, since a larger one forward-biases the ring's drain
-* junctions while va is still 0.
-.ic v(tap)=0.05
-
-.save v(tap) v(clk) i(Vls) i(Vmeter) i(Vring)
+.save v(tap) v(clk) v(run) i(Vls) i(Vmeter) i(Vring)
 
 .control
 set num_threads=1
@@ -46,10 +50,13 @@ let cycles = 20
 echo "ring_ls: active run to $&t_active s"
 tran 0.1u $&t_active 0 0.5u uic
 rusage accept
-meas tran t_start when v(tap)=$&half_va rise=5
-meas tran t_stop when v(tap)=$&half_va rise=25
-meas tran clk_start when v(clk)=$&half_vdd rise=5
-meas tran clk_stop when v(clk)=$&half_vdd rise=25
+meas tran t_release when v(run)=$&half_vdd rise=1
+let release_us = t_release*1e6
+echo "release_us = $&release_us"
+meas tran t_start when v(tap)=$&half_va rise=5 td=$&t_release
+meas tran t_stop when v(tap)=$&half_va rise=25 td=$&t_release
+meas tran clk_start when v(clk)=$&half_vdd rise=5 td=$&t_release
+meas tran clk_stop when v(clk)=$&half_vdd rise=25 td=$&t_release
 meas tran q_vdd integ i(Vls) from=$&t_start to=$&t_stop
 meas tran q_va integ i(Vmeter) from=$&t_start to=$&t_stop
 meas tran q_ring integ i(Vring) from=$&t_start to=$&t_stop
@@ -81,7 +88,7 @@ echo "charge_va = $&charge_va"
 echo "ring_charge = $&ring_charge"
 echo "points_per_period = $&points_per_period"
 
-* Collapse va after a few cycles and read the idle current
+* Collapse va with en low at 30 us and read the idle current
 echo "ring_ls: collapsed-va run"
 alterparam t_off=30u
 reset

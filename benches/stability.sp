@@ -9,7 +9,7 @@ ven en_drive 0 {vdd}
 ren en_drive en 10k
 
 * bench current, 5 nA sink with 10 GOhm and 100 fF across it
-xbias vdd 0 en ibias vb nbias kadrix_bias
+xbias vdd 0 en ibias vb nbias run kadrix_bias
 ibias ibias 0 5n
 rbias ibias 0 10g
 cbias ibias 0 100f
@@ -38,12 +38,12 @@ xsen vdd 0 en vb_sen nbias low low low high va_sen kadrix_reg
 * rings with their level shifters and clock loads, connected for the transient only
 rring_ref va_ref va_ring_ref {rring}
 vring_ref va_ring_ref va_ring_ref_meter 0
-xring_ref va_ring_ref_meter 0 out_ref kadrix_ring
+xring_ref va_ring_ref_meter 0 out_ref run kadrix_ring
 xls_ref vdd 0 va_ring_ref_meter en out_ref ls_ref kadrix_ls
 xbuf_ref clk_ref ls_ref vdd 0 sg13g2_buf_1
 rring_sen va_sen va_ring_sen {rring}
 vring_sen va_ring_sen va_ring_sen_meter 0
-xring_sen va_ring_sen_meter 0 out_sen kadrix_ring
+xring_sen va_ring_sen_meter 0 out_sen run kadrix_ring
 xls_sen vdd 0 va_ring_sen_meter en out_sen ls_sen kadrix_ls
 xbuf_sen clk_sen ls_sen vdd 0 sg13g2_buf_1
 
@@ -67,6 +67,8 @@ rload_sen va_sen 0 {rload_sen}
 cload_sen va_sen 0 {cload_sen}
 
 * start both rings away from their metastable point
+* The operating point has the start timer run out, so both rings are released
+* from the start and only need the kick.
 .ic v(out_ref)=0 v(out_sen)=0
 
 .control

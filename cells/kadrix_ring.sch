@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} 0 -500 0 0 {name=p1 lab=va}
 C {iopin.sym} 0 -470 0 0 {name=p2 lab=vss}
 C {opin.sym} 0 -440 0 0 {name=p3 lab=out}
+C {ipin.sym} 0 -410 0 0 {name=p4 lab=run}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M1 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 * short-L stack keeps the halo threshold while cutting the pull-up current to about 5 nA}
 C {lab_pin.sym} 220 -330 0 1 {name=l1 sig_type=std_logic lab=va}
@@ -27,7 +28,7 @@ C {lab_pin.sym} 220 -70 0 1 {name=l11 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 220 -100 0 1 {name=l12 sig_type=std_logic lab=va}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M4 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 * L = 0.2 um puts the NMOS threshold above the vb diode, stacked three to match the pull-up}
-C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 220 70 0 1 {name=l13 sig_type=std_logic lab=stage1_n3}
 C {lab_pin.sym} 180 100 0 0 {name=l14 sig_type=std_logic lab=out}
 C {lab_pin.sym} 220 130 0 1 {name=l15 sig_type=std_logic lab=stage1_n1}
 C {lab_pin.sym} 220 100 0 1 {name=l16 sig_type=std_logic lab=vss}
@@ -287,3 +288,19 @@ C {sg13g2_pr/cap_cpara.sym} 500 1000 0 0 {name=C25 model=cparasitic C=0.5f spice
 * estimated wire load}
 C {lab_pin.sym} 500 970 0 0 {name=l238 sig_type=std_logic lab=stage5_n2}
 C {lab_pin.sym} 500 1030 0 0 {name=l239 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M31 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+* holds stage 1 at va while run is low; the stack device size fits an ordinary slot of the ring row}
+C {lab_pin.sym} 1320 -330 0 1 {name=l300 sig_type=std_logic lab=va}
+C {lab_pin.sym} 1280 -300 0 0 {name=l301 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1320 -270 0 1 {name=l302 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 1320 -300 0 1 {name=l303 sig_type=std_logic lab=va}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M32 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+* opens the stage 1 pull-down while run is low; with its gate at vdd it is a few kOhm against the sub-threshold stack, and the stack device size fits an ordinary slot}
+C {lab_pin.sym} 1320 70 0 1 {name=l304 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 1280 100 0 0 {name=l305 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1320 130 0 1 {name=l306 sig_type=std_logic lab=stage1_n3}
+C {lab_pin.sym} 1320 100 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C26 model=cparasitic C=0.5f spiceprefix=X
+* estimated wire load}
+C {lab_pin.sym} 600 870 0 0 {name=l308 sig_type=std_logic lab=stage1_n3}
+C {lab_pin.sym} 600 930 0 0 {name=l309 sig_type=std_logic lab=vss}

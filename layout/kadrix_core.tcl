@@ -9,11 +9,11 @@ proc net {block local} {
     if {[dict exists $::ports($block) $local]} { return [dict get $::ports($block) $local] }
     return "$block.$local"
 }
-set ports(bias) {vdd vdd vss vss en en ibias ibias vb vb nbias nbias}
+set ports(bias) {vdd vdd vss vss en en ibias ibias vb vb nbias nbias run run}
 set ports(ref) {vdd vdd vss vss en en vb vb nbias nbias trim0 trim0 trim1 trim1 trim2 trim2 unity vss va va_ref}
 set ports(sen) {vdd vdd vss vss en en vb vb nbias nbias trim0 vss trim1 vss trim2 vss unity vdd va va_sen}
-set ports(ring_ref) {va va_ref vss vss out osc_ref}
-set ports(ring_sen) {va va_sen vss vss out osc_sen}
+set ports(ring_ref) {va va_ref vss vss out osc_ref run run}
+set ports(ring_sen) {va va_sen vss vss out osc_sen run run}
 
 # List the regulator devices from the centre outward
 # Each is type, w, l, inner pad, outer pad and gate. The input pair M1, M2 is
@@ -88,6 +88,9 @@ set bias_nmos {
     n 0.15 0.13 vss nbias en_b
     n 1 4 nbias vss nbias
     n 0.15 0.13 vss en_b en
+    n 0.15 0.13 vss timer en_b
+    n 0.15 2 timer_b vss timer
+    n 0.15 0.13 vss run timer_b
 }
 set bias_pmos {
     p 1 4 ibias vdd ibias
@@ -96,6 +99,11 @@ set bias_pmos {
     p 0.3 0.13 nbias mirror_nbias en_b
     p 1 4 mirror_nbias vdd ibias
     p 0.3 0.13 vdd en_b en
+    p 0.15 2 timer_b vdd timer
+    p 0.5 8 vdd timer_mirror ibias
+    p 0.3 0.13 timer_mirror timer en_b
+    p 0.15 1 timer vdd timer_b
+    p 0.3 0.13 vdd run timer_b
 }
 set bias_diode {
     p 0.5 5 vb vss vss
@@ -116,13 +124,22 @@ proc mirror {devices} {
 # List a ring row with a dummy inverter at each end, every dummy terminal on the rail
 # The stages are folded in the order 1 5 2 4 3, so that no connection, the
 # feedback included, passes more than one stage. Stages 3 to 5 are mirrored
-# to put their outputs on the side of the stage they drive.
+# to put their outputs on the side of the stage they drive. Stage 1 carries
+# the start cell in a fourth slot on its output side, where the PMOS from va
+# and the NMOS between the stack and the output share one drain column.
+set ring_groups {3 4 3 3 3 3 3}
 proc ring {type} {
     set devices [inverter $type x x dummy]
     set inputs {stage1 out stage2 stage1 stage3 stage2 stage4 stage3 out stage4}
     foreach stage {stage1 out stage2 stage4 stage3} {
         set stage_devices [inverter $type [dict get $inputs $stage] $stage $stage]
         if {$stage in {stage3 stage4 out}} { set stage_devices [mirror $stage_devices] }
+        if {$stage eq "stage1" && $type eq "p"} {
+            lappend stage_devices p 0.15 0.8 va stage1 run
+        } elseif {$stage eq "stage1"} {
+            lset stage_devices 16 stage1_n3
+            lappend stage_devices n 0.15 0.2 stage1_n3 stage1 run
+        }
         lappend devices {*}$stage_devices
     }
     lappend devices {*}[inverter $type x x dummy]
@@ -131,18 +148,25 @@ proc ring {type} {
 
 # Place a segment of devices on one well
 # With a pitch, each device sits centred in a slot of that width, and each
-# group of devices is followed by a spread.
+# group of devices is followed by a spread. A list of group sizes sets each
+# group in turn.
 proc segment {row block bulk devices x0 dir {pitch 0} {group 1} {spread 0}} {
     set x $x0
     set placed {}
     set count 0
+    set ends {}
+    if {[llength $group] > 1} {
+        set total 0
+        foreach size $group { lappend ends [incr total $size] }
+    }
     foreach {type w l inner outer gate} $devices {
         set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
         set info [measure $model $w $l]
         set width [dict get $info width]
         if {$pitch > 0} {
             set left [expr {$x + ($pitch - $::gap - $width) / 2}]; set x [expr {$x + $pitch}]
-            if {[incr count] % $group == 0} { set x [expr {$x + $spread}] }
+            incr count
+            if {[llength $ends] ? $count in $ends : $count % $group == 0} { set x [expr {$x + $spread}] }
             set nets [list [net $block $inner] [net $block $outer]]
         } elseif {$dir > 0} {
             set left $x; set x [expr {$x + $width + $::gap}]
@@ -203,13 +227,13 @@ set ring_drain [expr {[dict get $ring_shape Sx] - [dict get $ring_shape Dx]}]
 set ring_pitch [snap [expr {$ring_drain + 0.56}]]
 set ring_spread 1.2
 set ring_slots [expr {[llength $ring_p] / 6}]
-set ring_width [expr {($ring_slots - 1) * $ring_pitch + $ring_cell + ($ring_slots / 3 - 1) * $ring_spread}]
+set ring_width [expr {($ring_slots - 1) * $ring_pitch + $ring_cell + ([llength $ring_groups] - 1) * $ring_spread}]
 foreach block {ring_ref ring_sen} side {-1 1} {
     set left [snap [expr {$side < 0 ? -$well_gap / 2 - $ring_width : $well_gap / 2}]]
     set start [expr {$left + ($ring_cell + $gap - $ring_pitch) / 2}]
-    segment ring_pmos $block va $ring_p $start 1 $ring_pitch 3 $ring_spread
+    segment ring_pmos $block va $ring_p $start 1 $ring_pitch $ring_groups $ring_spread
     set ring_devices($block,ring_pmos) [lindex $segments(ring_pmos) end 1]
-    segment ring_nmos $block vss $ring_n $start 1 $ring_pitch 3 $ring_spread
+    segment ring_nmos $block vss $ring_n $start 1 $ring_pitch $ring_groups $ring_spread
     set ring_devices($block,ring_nmos) [lindex $segments(ring_nmos) end 1]
 }
 
@@ -303,8 +327,8 @@ foreach block {ring_ref ring_sen} {
 
 # Collect the row terminals
 # Each is a channel, the side it comes from, a layer, a net, x, its row and its kind.
-# The rings give only their strips and dummy gates, because their rails
-# meet the strip in Metal1 and their nodes are wired locally.
+# The rings give only their strips, dummy gates and run gates, because their
+# rails meet the strip in Metal1 and their nodes are wired locally.
 set terminals {}
 set straps {}
 set row_below {nmos F pmos P ring_nmos G ring_pmos R}
@@ -326,11 +350,15 @@ foreach row {nmos pmos ring_nmos ring_pmos} {
                 lappend terminals [list [dict get $row_below $row] above metal2 $lnet $lx $row ds]
                 lappend terminals [list [dict get $row_below $row] above metal2 $rnet $rx $row ds]
             }
-            if {!$ring || $gnet eq $bulk} {
+            if {!$ring || $gnet eq $bulk || $gnet eq "run"} {
                 lappend terminals [list [dict get $row_above $row] below metal2 $gnet $gx $row [list gate [dict get $info Gy]]]
             }
             if {$previous ne "" && [lindex $previous 1] eq $lnet && !($ring && $lnet eq $bulk)} {
                 lappend straps [list $row [lindex $previous 0] $lx $lnet]
+            }
+            # Strap the start cell PMOS drain to stage 1 over the rail contact between them
+            if {$ring && $previous ne "" && [lindex $previous 1] eq $rnet && $lnet eq $bulk && $rnet ne $bulk} {
+                lappend straps [list $row [lindex $previous 0] $rx $rnet]
             }
             set previous [list $rx $rnet]
         }
@@ -464,6 +492,9 @@ foreach cx {-48 -28 0 28 48} cy [list $cap_high $cap_low $cap_low $cap_low $cap_
     lappend caps [list $cx $cy $big $top $bottom F]
 }
 
+# Put the start timer plate in the upper tier between the Miller plates
+lappend caps [list 0 $cap_high 18 bias.timer vss F]
+
 # Put each ring capacitor beside the middle gate its node drives
 # Its top plate drops onto the PMOS gate strap there, and only the bottom
 # plate reaches channel T.
@@ -473,6 +504,8 @@ foreach plan $ring_nodes {
 }
 
 # Put a capacitor stub on a column gap clear of the field stubs
+# The stubs of the plates planned before also pass under the timer plate, so
+# they are kept clear too.
 proc gap_x {x} {
     set x [expr {[col_x [expr {round(($x - [col_x 0]) / $::cp - 0.5)}]] + $::cp / 2}]
     # Try at most 40 columns either side
@@ -481,6 +514,9 @@ proc gap_x {x} {
         set free 1
         foreach t $::terminals {
             if {[lindex $t 5] eq "field" && [lindex $t 2] eq "metal4" && abs([lindex $t 4] - $try) < 0.6} { set free 0; break }
+        }
+        foreach stub $::cap_stubs {
+            foreach stub_x $stub { if {abs($stub_x - $try) < 0.6} { set free 0 } }
         }
         if {$free} { return [snap $try] }
     }

@@ -14,10 +14,11 @@ RING_LS_VA_tt := 0.35
 RING_LS_VA_ss := 0.40
 RING_LS_VA_ff := 0.25
 
-# Each run covers 26 ring periods; give T_ACTIVE with a slower VA.
-RING_LS_ACTIVE_tt := 250u
-RING_LS_ACTIVE_ss := 900u
-RING_LS_ACTIVE_ff := 110u
+# Each run covers the start timer and 26 ring periods after it; give T_ACTIVE
+# with a slower VA.
+RING_LS_ACTIVE_tt := 400u
+RING_LS_ACTIVE_ss := 1000u
+RING_LS_ACTIVE_ff := 220u
 
 RING_LS_LIBS := $(RING_LS_LIBS_$(CORNER))
 RING_LS_VDD := $(or $(VDD),$(RING_LS_VDD_$(CORNER)))
@@ -32,7 +33,7 @@ RING_LS_NAMES := ring_frequency output_frequency edges_per_period charge_vdd cha
 # Run the ring with its shifter and buffer at one corner
 # TOLERANCE=default replaces the options with ngspice's defaults, TOLERANCE=tight
 # with the first circuit's chgtol 1e-17, for comparing frequencies.
-ring-ls: build/xschem/kadrix_ring.spice build/xschem/kadrix_ls.spice
+ring-ls: build/xschem/kadrix_bias.spice build/xschem/kadrix_ring.spice build/xschem/kadrix_ls.spice
 	@test -n "$(RING_LS_LIBS)" || { echo "ring-ls: CORNER must be tt, ss or ff"; exit 1; }
 	rm -rf $(RING_LS_RUN)
 	mkdir -p $(RING_LS_RUN)

@@ -3,5 +3,5 @@
 .ends kadrix_core_blocks
 * .subckt kadrix_core in a comment
 xcore a b kadrix_core
-.subckt kadrix_ring va vss out
+.subckt kadrix_ring va vss out run
 .ends kadrix_ring
