@@ -6,11 +6,7 @@
 xcore vdd vss en ibias trim0 trim1 trim2 osc_ref osc_sen va_ref va_sen kadrix_core
 .include $ROOT/spice/kadrix_analog_blocks.inc
 
-* Start the rings from an estimate of their taps' shot noise
-* ngspice's devices are silent in transient; a seeded 10 pA rms, held for 5 us,
-* stands for the 2qI noise of the tap stage's 1.5 nA.
-Inoise_ref vss osc_ref dc 0 trrandom(2 5u 0 10p 0)
-Inoise_sen vss osc_sen dc 0 trrandom(2 5u 0 10p 0)
+* Read the core and shifter currents apart
 .probe i(xcore,1) i(xls_ref,1) i(xls_sen,1) i(xls_ref,3) i(xls_sen,3)
 
 * Supplies, bench current and inputs

@@ -6,11 +6,7 @@
 .include $ROOT/spice/kadrix_core_blocks.inc
 .include $ROOT/spice/kadrix_analog_blocks.inc
 
-* Start the rings from an estimate of their taps' shot noise
-* ngspice's devices are silent in transient; a seeded 10 pA rms, held for 5 us,
-* stands for the 2qI noise of the tap stage's 1.5 nA.
-Inoise_ref vss osc_ref dc 0 trrandom(2 5u 0 10p 0)
-Inoise_sen vss osc_sen dc 0 trrandom(2 5u 0 10p 0)
+* Read each block's current
 .probe i(xbias,1) i(xreg_ref,1) i(xreg_sen,1) i(xring_ref,1) i(xring_sen,1) i(xls_ref,1) i(xls_sen,1) i(xls_ref,3) i(xls_sen,3)
 
 * Supplies, bench current and inputs

@@ -11,9 +11,9 @@ set window_periods 64
 # ring after start-up, code 0, and the second phase, after en is pulsed
 # low, twelve periods of the sensor ring after start-up.
 switch -- [kadrix::env_value SIGNOFF_PROCESS] {
-    ss { lassign {4800 1300 1300} low_us after_us ramp_stop_us }
-    ff { lassign {1800 600 600} low_us after_us ramp_stop_us }
-    default { lassign {2600 800 800} low_us after_us ramp_stop_us }
+    ss { lassign {3600 800 800} low_us after_us ramp_stop_us }
+    ff { lassign {1000 400 400} low_us after_us ramp_stop_us }
+    default { lassign {2200 600 600} low_us after_us ramp_stop_us }
 }
 set stop_us [expr {$low_us + $pulse_us + $after_us}]
 

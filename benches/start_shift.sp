@@ -19,6 +19,7 @@ XC2 out_p1 vss cparasitic C=0.5f
 XC3 out_p2 vss cparasitic C=0.5f
 XC4 out_n1 vss cparasitic C=0.5f
 XC5 out_n2 vss cparasitic C=0.5f
+XC6 out vss cparasitic C=6f
 .ends
 
 .subckt plain_ring va vss out

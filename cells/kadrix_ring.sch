@@ -304,3 +304,23 @@ C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C26 model=cparasitic C=0.5f spicep
 * estimated wire load}
 C {lab_pin.sym} 600 870 0 0 {name=l308 sig_type=std_logic lab=stage1_n3}
 C {lab_pin.sym} 600 930 0 0 {name=l309 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=C27 model=cparasitic C=6f spiceprefix=X
+* estimated wire load of the stage node, 5.5 to 6.8 fF in the drawn core}
+C {lab_pin.sym} 1300 670 0 0 {name=l320 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 1300 730 0 0 {name=l321 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=C28 model=cparasitic C=6f spiceprefix=X
+* estimated wire load, as stage 1}
+C {lab_pin.sym} 1500 670 0 0 {name=l322 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 1500 730 0 0 {name=l323 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 700 0 0 {name=C29 model=cparasitic C=6f spiceprefix=X
+* estimated wire load, as stage 1}
+C {lab_pin.sym} 1700 670 0 0 {name=l324 sig_type=std_logic lab=stage3}
+C {lab_pin.sym} 1700 730 0 0 {name=l325 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=C30 model=cparasitic C=6f spiceprefix=X
+* estimated wire load, as stage 1}
+C {lab_pin.sym} 1900 670 0 0 {name=l326 sig_type=std_logic lab=stage4}
+C {lab_pin.sym} 1900 730 0 0 {name=l327 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=C31 model=cparasitic C=6f spiceprefix=X
+* estimated wire load, as stage 1}
+C {lab_pin.sym} 2100 670 0 0 {name=l328 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2100 730 0 0 {name=l329 sig_type=std_logic lab=vss}

@@ -135,7 +135,7 @@ proc kadrix::window_average {times values from to} {
 # The final frequency is the mean of the last final_periods periods. With
 # average_periods above 1, each test takes the mean frequency of that many
 # consecutive periods and settles where the last window out of tolerance
-# ends, so that period jitter from the tap noise does not hide the trend.
+# ends, so that single-period jitter does not hide the trend.
 proc kadrix::settle_time {edges start tolerance {final_periods 10} {average_periods 1}} {
     if {![string is integer -strict $average_periods] || $average_periods < 1} {
         error "average_periods is '$average_periods', not a whole number of periods"

@@ -153,19 +153,15 @@ proc kadrix::en_with_supply {vdd} {
     return "PWL(0 0 2u $vdd)"
 }
 
-# kadrix_analog expanded at top level, with noise at the ring taps
-# ngspice's devices are silent in transient, so a ring would sit at its
-# balance point while va rises slowly. Each tap gets a seeded Gaussian current
-# of 10 pA rms held for 5 us, an estimate of the shot noise 2qI of the tap
-# stage's 1.5 nA, and the rings start from it as they would in silicon.
+# kadrix_analog expanded at top level
+# The rings need no kick, because the start cell holds them static until va
+# has risen and then releases them from a defined state.
 proc kadrix::macro_lines {} {
     variable root
     set lines [list \
         "Vss vss 0 0" \
         "xcore vdd vss en ibias trim0 trim1 trim2 osc_ref osc_sen va_ref va_sen kadrix_core" \
-        ".include [file join $root spice kadrix_analog_blocks.inc]" \
-        "Inoise_ref vss osc_ref dc 0 trrandom(2 5u 0 10p 0)" \
-        "Inoise_sen vss osc_sen dc 0 trrandom(2 5u 0 10p 0)"]
+        ".include [file join $root spice kadrix_analog_blocks.inc]"]
     return [join $lines "\n"]
 }
 
