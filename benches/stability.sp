@@ -3,9 +3,22 @@ KADRIX regulator stability
 .param b0=0 b1=0 b2=0 s=1
 .param rring=1 rpark=1e15 rload_ref=1e15 cload_ref=1e-18 rload_sen=1e15 cload_sen=1e-18
 
+* code schedule of the ring run
+* The holds are sized for ss at 0 C, the slowest corner. Each ring is read
+* from 60 us after its release or code step, when it runs within 0.1 % of
+* its final frequency (the regulator settles with a time constant near
+* 15 us), over at least two whole periods of the ring at ss.
+.param start1=325u start2=450u start3=565u start4=670u start5=770u start6=865u start7=950u run_end=1035u
+.param settle=60u
+.csparam start1={start1} start2={start2} start3={start3} start4={start4}
+.csparam start5={start5} start6={start6} start7={start7} run_end={run_end}
+.csparam settle={settle} supply={vdd}
+
 * supply and enable
-vdd vdd 0 {vdd}
-ven en_drive 0 {vdd}
+* The ring run ramps both from zero (uic). The DC values serve the operating
+* points of the loop gain.
+vdd vdd 0 dc {vdd} pwl(0 0 2u {vdd})
+ven en_drive 0 dc {vdd} pwl(0 0 10u 0 10.1u {vdd})
 ren en_drive en 10k
 
 * bench current, 5 nA sink with 10 GOhm and 100 fF across it
@@ -15,15 +28,17 @@ rbias ibias 0 10g
 cbias ibias 0 100f
 
 * trim levels, stepped through every code in the ring run (s = 1)
-* Code 0 holds for 100 us from the operating point and every later code for 40 us.
 vtrim0 trim0_static 0 {b0*vdd}
-vstep0 trim0_drive trim0_static PWL(0 0 100u 0 100.1u {s*vdd} 140u {s*vdd} 140.1u 0 180u 0 180.1u {s*vdd} 220u {s*vdd} 220.1u 0 260u 0 260.1u {s*vdd} 300u {s*vdd} 300.1u 0 340u 0 340.1u {s*vdd})
+vstep0 trim0_drive trim0_static pwl(0 0 {start1} 0 {start1+1e-7} {s*vdd} {start2} {s*vdd} {start2+1e-7} 0
++ {start3} 0 {start3+1e-7} {s*vdd} {start4} {s*vdd} {start4+1e-7} 0
++ {start5} 0 {start5+1e-7} {s*vdd} {start6} {s*vdd} {start6+1e-7} 0 {start7} 0 {start7+1e-7} {s*vdd})
 rtrim0 trim0_drive trim0 10k
 vtrim1 trim1_static 0 {b1*vdd}
-vstep1 trim1_drive trim1_static PWL(0 0 140u 0 140.1u {s*vdd} 220u {s*vdd} 220.1u 0 300u 0 300.1u {s*vdd})
+vstep1 trim1_drive trim1_static pwl(0 0 {start2} 0 {start2+1e-7} {s*vdd} {start4} {s*vdd} {start4+1e-7} 0
++ {start6} 0 {start6+1e-7} {s*vdd})
 rtrim1 trim1_drive trim1 10k
 vtrim2 trim2_static 0 {b2*vdd}
-vstep2 trim2_drive trim2_static PWL(0 0 220u 0 220.1u {s*vdd})
+vstep2 trim2_drive trim2_static pwl(0 0 {start4} 0 {start4+1e-7} {s*vdd})
 rtrim2 trim2_drive trim2 10k
 vhigh high_drive 0 {vdd}
 rhigh high_drive high 10k
@@ -66,81 +81,101 @@ cload_ref va_ref 0 {cload_ref}
 rload_sen va_sen 0 {rload_sen}
 cload_sen va_sen 0 {cload_sen}
 
-* start both rings away from their metastable point
-* The operating point has the start timer run out, so both rings are released
-* from the start and only need the kick.
-.ic v(out_ref)=0 v(out_sen)=0
-
 .control
 * values that must outlive a plot are kept as shell variables
 set failed = 0
 
-* run both rings with the reference stepped through every code
-tran 0.1u 380u 0 0.5u
+* run both rings from zero, with the reference stepped through every code
+save v(run) v(va_ref) v(va_sen) v(out_ref) v(out_sen) i(vring_ref) i(vring_sen) v(vb) v(vb_ref) v(vb_sen)
+save v(xref.tail) v(xref.pass_gate) v(xref.feedback) v(xsen.tail) v(xsen.pass_gate) v(xsen.feedback)
+tran 0.1u $&run_end 0 0.5u uic
 
-* average each code's ring over one whole period late in its hold
-* The reference ring at code 0 (ss, 0 C) has a period near 20 us, and the
-* sensor ring near 53 us.
-let r_code = unitvec(8)
-let c_code = unitvec(8)
-let code = 0
-while code < 8
-  let window_end = 100e-6 + code*40e-6
-  let window_start = window_end - 30e-6
-  let va_window = -1
-  meas tran va_window avg v(va_ref) from=$&window_start to=$&window_end
-  let half = va_window/2
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when v(out_ref)=$&half rise=1 td=$&window_start
-  meas tran t2 when v(out_ref)=$&half rise=2 td=$&window_start
-  if va_window <= 0 or t1 < 0 or t2 <= t1
-    echo "stability: the reference ring did not run a whole period at code $&code"
-    set failed = 1
-  else
-    let i_window = -1
-    meas tran i_window avg i(vring_ref) from=$&t1 to=$&t2
-    let f_window = 1/(t2 - t1)
-    if i_window <= 0
-      echo "stability: no reference ring current at code $&code"
-      set failed = 1
-    else
-      let r_window = va_window/i_window
-      let c_window = i_window/(va_window*f_window)
-      let r_code[code] = r_window
-      let c_code[code] = c_window
-      echo "ring ref code $&code: $&va_window V, $&i_window A, $&f_window Hz, load $&r_window Ohm, $&c_window F"
-    end
-  end
-  let code = code + 1
+* find where the start cell releases the rings
+let release = -1
+let half_supply = supply/2
+meas tran release when v(run)=$&half_supply rise=1
+if release < 0
+  echo "stability: the start cell never released the rings"
+  set failed = 1
 end
 
-let va_ring_sen = -1
-meas tran va_ring_sen avg v(va_sen) from=260u to=380u
-let half_sen = va_ring_sen/2
-let t1_sen = -1
-let t2_sen = -1
-meas tran t1_sen when v(out_sen)=$&half_sen rise=1 td=260u
-meas tran t2_sen when v(out_sen)=$&half_sen rise=2 td=260u
+* average each ring over its whole periods once settled
+* Windows 0 to 7 are the reference ring's codes, and window 8 is the sensor
+* ring over the whole run after release.
+compose window_end values $&start1 $&start2 $&start3 $&start4 $&start5 $&start6 $&start7 $&run_end $&run_end
+compose window_start values 0 $&start1 $&start2 $&start3 $&start4 $&start5 $&start6 $&start7 0
+let r_code = unitvec(8)
+let c_code = unitvec(8)
 set rload_sen = 1e15
 set cload_sen = 1e-18
-if va_ring_sen <= 0 or t1_sen < 0 or t2_sen <= t1_sen
-  echo "stability: the sensor ring did not run a whole period after 260 us"
-  set failed = 1
-else
-  let i_sen = -1
-  meas tran i_sen avg i(vring_sen) from=$&t1_sen to=$&t2_sen
-  let f_sen = 1/(t2_sen - t1_sen)
-  if i_sen <= 0
-    echo "stability: no sensor ring current"
+let window = 0
+while window < 9 and release > 0
+  if window < 8
+    set ring = ref
+  else
+    set ring = sen
+  end
+  let from = window_start[window]
+  if from < release
+    let from = release
+  end
+  let from = from + settle
+  let to = window_end[window]
+
+  * find the first two rising edges after the settle
+  let va_window = -1
+  meas tran va_window avg v(va_$ring) from=$&from to=$&to
+  let half = va_window/2
+  let t_first = -1
+  let t_second = -1
+  meas tran t_first when v(out_$ring)=$&half rise=1 td=$&from
+  meas tran t_second when v(out_$ring)=$&half rise=2 td=$&from
+  let periods = 0
+  if va_window > 0 and t_first > 0 and t_second > t_first
+    let periods = floor((to - t_first)/(t_second - t_first) - 0.25)
+  end
+
+  * take the last rising edge before the window ends
+  let t_last = to + 1
+  while periods >= 2 and t_last > to
+    let edge = periods + 1
+    meas tran t_last when v(out_$ring)=$&half rise=$&edge td=$&from
+    if t_last > to
+      let periods = periods - 1
+    end
+  end
+
+  if periods < 2
+    echo "stability: the $ring ring ran no two whole periods in window $&window"
     set failed = 1
   else
-    let r_sen = va_ring_sen/i_sen
-    let c_sen = i_sen/(va_ring_sen*f_sen)
-    set rload_sen = $&r_sen
-    set cload_sen = $&c_sen
-    echo "ring sen: $&va_ring_sen V, $&i_sen A, $&f_sen Hz, load $&r_sen Ohm, $&c_sen F"
+    let va_ring = -1
+    let i_ring = -1
+    let t_before = -1
+    let edge = periods - 1
+    meas tran va_ring avg v(va_$ring) from=$&t_first to=$&t_last
+    meas tran i_ring avg i(vring_$ring) from=$&t_first to=$&t_last
+    meas tran t_before when v(out_$ring)=$&half rise=$&edge td=$&from
+    let f_ring = periods/(t_last - t_first)
+    let drift = 100*(2/(f_ring*(t_last - t_before)) - 1)
+    if i_ring <= 0
+      echo "stability: no $ring ring current in window $&window"
+      set failed = 1
+    else
+      let r_window = va_ring/i_ring
+      let c_window = i_ring/(va_ring*f_ring)
+      if window < 8
+        let r_code[window] = r_window
+        let c_code[window] = c_window
+        echo "ring ref code $&window: $&va_ring V, $&i_ring A, $&f_ring Hz over $&periods periods from $&t_first s (last two $&drift % off), load $&r_window Ohm, $&c_window F"
+      else
+        set rload_sen = $&r_window
+        set cload_sen = $&c_window
+        echo "ring sen: $&va_ring V, $&i_ring A, $&f_ring Hz over $&periods periods from $&t_first s (last two $&drift % off), load $&r_window Ohm, $&c_window F"
+      end
+    end
   end
+  let window = window + 1
 end
 
 * swap the rings for their averaged loads and hold the trim levels still
