@@ -7,23 +7,28 @@ set pulse_us 5
 set window_periods 64
 
 # Fit the run to the process
-# The first phase holds two conversion windows of the slowest reference
-# ring after start-up, code 0, and the second phase, after en is pulsed
-# low, twelve periods of the sensor ring after start-up.
+# Each code runs until en is pulsed low. At code 0, the slowest reference
+# ring, that covers the release and about 40 periods. At code 7, the fastest,
+# it covers two conversion windows, which the warm-up test needs, since a
+# slow tail costs the most reference periods there. After the pulse each run
+# holds about ten sensor periods, as does the run with en rising with the
+# supply.
 switch -- [kadrix::env_value SIGNOFF_PROCESS] {
-    ss { lassign {3600 800 800} low_us after_us ramp_stop_us }
-    ff { lassign {1000 400 400} low_us after_us ramp_stop_us }
-    default { lassign {2200 600 600} low_us after_us ramp_stop_us }
+    ss { lassign {1600 1800 1000 1000} low_us(0) low_us(7) after_us ramp_stop_us }
+    ff { lassign {500 500 400 400} low_us(0) low_us(7) after_us ramp_stop_us }
+    default { lassign {900 1000 600 600} low_us(0) low_us(7) after_us ramp_stop_us }
 }
-set stop_us [expr {$low_us + $pulse_us + $after_us}]
+foreach code {0 7} {
+    set stop_us($code) [expr {$low_us($code) + $pulse_us + $after_us}]
+}
 
 # Start at the lowest and highest codes with en pulsed low late in the run,
 # and at code 0 with en rising together with the supply
 set jobs {}
 foreach code {0 7} {
     lappend jobs [list settle_code$code $temperature \
-        [kadrix::analog_fixture $vdd [kadrix::en_pulse $vdd $en_us $low_us $pulse_us] [kadrix::trim_fixed $vdd $code]] \
-        $stop_us {v(clk_ref) v(clk_sen)}]
+        [kadrix::analog_fixture $vdd [kadrix::en_pulse $vdd $en_us $low_us($code) $pulse_us] [kadrix::trim_fixed $vdd $code]] \
+        $stop_us($code) {v(clk_ref) v(clk_sen)}]
 }
 lappend jobs [list settle_ramp $temperature \
     [kadrix::analog_fixture $vdd [kadrix::en_with_supply $vdd] [kadrix::trim_fixed $vdd 0]] \
@@ -55,22 +60,26 @@ foreach case {settle_code0 settle_code7 settle_ramp} {
         continue
     }
     set code [string range $case end end]
+    set low [expr {$low_us($code) * 1e-6}]
     foreach ring {ref sen} {
-        set first [kadrix::edges_between $edges($ring) 0 [expr {$low_us * 1e-6}]]
-        set second [kadrix::edges_between $edges($ring) [expr {($low_us + $pulse_us) * 1e-6}] [expr {$stop_us * 1e-6}]]
+        set first [kadrix::edges_between $edges($ring) 0 $low]
+        set second [kadrix::edges_between $edges($ring) [expr {$low + $pulse_us * 1e-6}] [expr {$stop_us($code) * 1e-6}]]
         report_settle settle_${ring}_code$code $first $en_us [dict get $final_periods $ring]
-        report_settle settle_${ring}_pulse_code$code $second [expr {$low_us + $pulse_us}] [dict get $final_periods $ring]
+        report_settle settle_${ring}_pulse_code$code $second [expr {$low_us($code) + $pulse_us}] [dict get $final_periods $ring]
+    }
+    if {$code != 7} {
+        continue
     }
 
     # Count reference periods until the mean over a conversion window of both
     # clocks stays within 0.1 %, and compare with the logic's warm-up
-    set first_ref [kadrix::edges_between $edges(ref) 0 [expr {$low_us * 1e-6}]]
-    set first_sen [kadrix::edges_between $edges(sen) 0 [expr {$low_us * 1e-6}]]
+    set first_ref [kadrix::edges_between $edges(ref) 0 $low]
+    set first_sen [kadrix::edges_between $edges(sen) 0 $low]
     set periods [kadrix::window_settle_periods $first_ref $first_sen $window_periods 0.001]
-    puts [format "warmup_needed_code%d_periods = %d" $code $periods]
-    puts [format "warmup_needed_code%d_us = %.2f" $code [expr {([lindex $first_ref $periods] - $en_us * 1e-6) * 1e6}]]
-    lappend margins [expr {$warmup - $periods}]
+    puts [format "warmup_needed_periods = %d" $periods]
+    puts [format "warmup_needed_us = %.2f" [expr {([lindex $first_ref $periods] - $en_us * 1e-6) * 1e6}]]
+    set margin [expr {$warmup - $periods}]
 }
 puts "warmup_periods = $warmup"
-puts "warmup_margin_periods = [tcl::mathfunc::min {*}$margins]"
+puts "warmup_margin_periods = $margin"
 puts [format "settle_us = %.2f" $worst]

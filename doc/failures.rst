@@ -312,3 +312,17 @@ that was kept. Figures name the run that showed them.
        limits of 0.1, 0.05 and 0.025 us. Only the tight charge, current and voltage tolerances
        with trtol 2 ran at every corner, with reltol 1e-4, or 1e-3 and a 0.1 us step limit
        (table in the README).
+   * - The stability bench read each code's ring load 10 to 40 us after the code step, from an
+       operating point with both taps held at 0 by ``.ic``. At tt, code 7 ran at 225.4 kHz
+       against 237.0 kHz settled, and code 0 at 94.70 against 93.58 kHz (schematic core, runs
+       outside the project).
+     - The regulator settles after a code step with a time constant near 15 us, so a 40 us hold
+       never settled. The ``.ic`` start leaves both regulators' OTA offset 0.28 mV higher, with
+       ibias 30 uV lower, for the whole run, at reltol 1e-3 and 1e-4 alike and with the start
+       cell in place. The node that keeps that state was not found.
+     - The ring run starts from zero and the start cell releases the rings (106, 155 and 187 us
+       at ff, tt and ss). Each code is read from 60 us after its step over whole periods, within
+       0.1 % of final. pm_ref and pm_sen came to 76.50 and 75.11 deg at tt, 78.22 and 77.50 deg
+       at ss, and 73.55 and 71.70 deg at ff (``signoff sim`` stability at each corner, schematic
+       ring without the stage-node estimates), for 18.7, 10.5 and 36.9 CPU minutes against 8.7,
+       4.9 and 14.8 before.

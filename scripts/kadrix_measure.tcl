@@ -164,16 +164,21 @@ proc kadrix::settle_time {edges start tolerance {final_periods 10} {average_peri
 # The final frequency of each clock is its mean over the last window of the
 # run. The result is the number of reference periods from the first reference
 # edge to the first window from which every later window, of this clock and
-# of the reference alike, lies within tolerance of its final value. The
-# other clock's frequency in a window is taken over its whole periods inside
-# it, so it needs two edges at least there.
-proc kadrix::window_settle_periods {reference other window_periods tolerance} {
+# of the reference alike, lies within tolerance of its final value. At least
+# confirm_windows later windows must confirm it, so that a slow tail cannot
+# hide in a short run. The other clock's frequency in a window is taken over
+# its whole periods inside it, so it needs two edges at least there.
+proc kadrix::window_settle_periods {reference other window_periods tolerance {confirm_windows 16}} {
     if {![string is integer -strict $window_periods] || $window_periods < 1} {
         error "window_periods is '$window_periods', not a whole number of periods"
     }
+    if {![string is integer -strict $confirm_windows] || $confirm_windows < 1} {
+        error "confirm_windows is '$confirm_windows', not a whole number of windows"
+    }
     set count [llength $reference]
-    if {$count < 2 * $window_periods + 1} {
-        error "only $count reference edges, two windows of $window_periods periods need [expr {2 * $window_periods + 1}]"
+    set needed [expr {$window_periods + $confirm_windows + 1}]
+    if {$count < $needed} {
+        error "only $count reference edges, a window of $window_periods periods and $confirm_windows later windows need $needed"
     }
     set last_start [expr {$count - 1 - $window_periods}]
     set final_from [lindex $reference $last_start]
@@ -199,8 +204,8 @@ proc kadrix::window_settle_periods {reference other window_periods tolerance} {
             break
         }
     }
-    if {$settled >= $last_start} {
-        error "the mean frequency is still moving in the last window"
+    if {$last_start - $settled < $confirm_windows} {
+        error "the mean frequency is still moving: only [expr {$last_start - $settled}] later windows confirm it, $confirm_windows needed"
     }
     return $settled
 }

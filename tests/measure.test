@@ -143,9 +143,19 @@ test window-settle-moving {a clock still moving in its last window fails} -body 
     kadrix::window_settle_periods [edge_train 100 20 40 10] {} 64 0.001
 } -returnCodes error -match glob -result {*still moving*}
 
-test window-settle-short {too few edges for two windows fail} -body {
-    kadrix::window_settle_periods [edge_train 100 10] {} 64 0.001
-} -returnCodes error -match glob -result {only 100 reference edges*}
+test window-settle-short {too few edges for a window and its confirming windows fail} -body {
+    kadrix::window_settle_periods [edge_train 80 10] {} 64 0.001
+} -returnCodes error -match glob -result {only 80 reference edges*need 81}
+
+test window-settle-enough {a settled train one edge longer than a window and its confirming windows passes} -body {
+    kadrix::window_settle_periods [edge_train 81 10] {} 64 0.001
+} -result 0
+
+test window-settle-confirm {a settle point confirmed by too few later windows fails, and by enough passes} -body {
+    set short [catch {kadrix::window_settle_periods [edge_train 30 20 75 10] {} 64 0.001} message]
+    list $short [string match {*only 10 later windows*} $message] \
+        [kadrix::window_settle_periods [edge_train 30 20 90 10] {} 64 0.001]
+} -result {1 1 30}
 
 test window-settle-garbled {a window that is not a whole number of periods fails} -body {
     kadrix::window_settle_periods [edge_train 300 10] {} 6.4 0.001

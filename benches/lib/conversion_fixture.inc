@@ -19,15 +19,15 @@ Cbias ibias 0 100f
 
 * Drive the control inputs through 10 kOhm into kit buffers
 * en rises at 20 us and rst_n at 30 us. start is a single 0.8 us pulse at
-* 200 us, well before the warm-up ends, so the conversion runs from en
-* rising with the start request waiting for ready.
+* 50 us, before the start cell releases the rings, so the conversion runs
+* from en rising with the start request waiting for ready.
 Ven en_source 0 PWL(0 0 20u 0 20.1u {vdd})
 Ren en_source en_in 10k
 xbuf_en en en_in vddd 0 sg13g2_buf_1
 Vrst rst_source 0 PWL(0 0 30u 0 30.1u {vdd})
 Rrst rst_source rst_in 10k
 xbuf_rst rst_n rst_in vddd 0 sg13g2_buf_1
-Vstart start_source 0 PWL(0 0 200u 0 200.1u {vdd} 200.9u {vdd} 201u 0)
+Vstart start_source 0 PWL(0 0 50u 0 50.1u {vdd} 50.9u {vdd} 51u 0)
 Rstart start_source start_in 10k
 xbuf_start start start_in vddd 0 sg13g2_buf_1
 

@@ -126,9 +126,9 @@ two decks).
 
 | Cell | View | Contents |
 |---|---|---|
-| kadrix_bias | xschem leaf | PMOS input diode for the 5 nA bench current, enabled PMOS mirror, Vb diode (PMOS W 0.5 um, L 5 um) with 1 pF, NMOS bias diode for the OTA tails |
+| kadrix_bias | xschem leaf | PMOS input diode for the 5 nA bench current, enabled PMOS mirror, Vb diode (PMOS W 0.5 um, L 5 um) with 1 pF, NMOS bias diode for the OTA tails, and the start timer: a 1.3 nA mirror leg charges 0.49 pF of cap_cmim from en rising, a threshold inverter of L 2 um then raises `run` and snaps the timer to vdd, so that no current is left, and en low clears the timer at once |
 | kadrix_reg | xschem leaf | five-transistor OTA (NMOS pair in weak inversion), PMOS pass device, divider of 132 rhigh units (0.7 um by 73.5 um) with taps for alpha 1.0732 to 1.2110, transmission-gate selector with the `unity` input, 1 pF Miller capacitor with a 14-unit zero resistor, 1 pF decoupling, va held at vss while en is low |
-| kadrix_ring | xschem leaf | five inverters, each pull-up and pull-down a stack of three short devices, 17 fF cap_cmim on every stage |
+| kadrix_ring | xschem leaf | five inverters, each pull-up and pull-down a stack of three short devices, 17 fF cap_cmim and an estimated 6 fF of wiring on every stage; the first stage is a NAND-type gate (a series NMOS and a parallel PMOS driven by `run`), so that the ring stands as a static chain with stage 1 at va until `run` rises |
 | kadrix_ls | xschem leaf and layout | three sharpening inverters on va, cross-coupled latch with a limited tail, starved output inverter; en low clears the latch so the output rests low. Drawn by `layout/kadrix_ls.tcl`, and simulated extracted in every bench |
 | kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl`; the benches of `signoff/kadrix.toml` take it extracted from that layout, except the settle and stability benches, which take the schematic leaves of the core |
 | kadrix_analog | SPICE | kadrix_core, both level shifters, each loading one sg13g2_buf_1 (`spice/kadrix_analog.spice`) |
@@ -138,6 +138,28 @@ The ring inverters use stacks of short devices on purpose. Their threshold lies 
 through the kit's reverse short-channel effect, so at alpha 1.00 the sensor ring speeds up with
 temperature by 0.44 to 0.62 %/K, and the reference is flat near alpha 1.12 at every corner. With
 single long devices the sensor kept only about 0.3 %/K (`doc/failures.rst`).
+
+### Ring start
+
+A ring left to itself sits at its balance point while va rises, and leaves it only by amplifying
+noise. On the extracted core at ss that took 390 to 533 us after en, and in silicon it would come
+later still, at a different time on each power-up. Both rings therefore carry the same start cell.
+While `run` is low, the series NMOS in stage 1 is off and the parallel PMOS holds stage 1 at va,
+so each ring is a static chain in a defined state with no contention. The bias cell's timer raises
+`run` once its 0.49 pF has charged from the bench current's 1.3 nA mirror leg, which at ss comes
+about 170 us after en, when va has settled. Once `run` is high the timer is snapped to vdd and
+draws no current, and the gate devices only add their own load to stage 1. en low clears the timer
+at once, even for a short pulse, and the timer holds while vdd ramps with en high.
+
+The cell slows each ring by a little under 1 % against the same ring without it at the same va
+(`make start-shift`, schematic ring loaded by the shifter's first inverter, commit 37243ac). The
+rows are judged with the cell in place, so the trim absorbs the shift.
+
+| Corner | va | With the start cell | Without it | Shift |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.35 V | 104.538 kHz | 105.532 kHz | -0.94 % |
+| ss, 1.1 V, 0 C | 0.40 V | 25.348 kHz | 25.583 kHz | -0.92 % |
+| ff, 1.3 V, 70 C | 0.25 V | 251.010 kHz | 253.229 kHz | -0.88 % |
 
 ### Macro ports
 
