@@ -8,15 +8,16 @@ set window_periods 64
 
 # Fit the run to the process
 # Each code runs until en is pulsed low. At code 0, the slowest reference
-# ring, that covers the release and about 40 periods. At code 7, the fastest,
-# it covers two conversion windows, which the warm-up test needs, since a
-# slow tail costs the most reference periods there. After the pulse each run
+# ring, that covers the release and about 25 periods. At code 7, the fastest,
+# it covers a conversion window and the sixteen later windows that the
+# warm-up test needs, since a slow tail costs the most reference periods
+# there. After the pulse each run
 # holds about ten sensor periods, as does the run with en rising with the
 # supply.
 switch -- [kadrix::env_value SIGNOFF_PROCESS] {
-    ss { lassign {1600 1800 1000 1000} low_us(0) low_us(7) after_us ramp_stop_us }
-    ff { lassign {500 500 400 400} low_us(0) low_us(7) after_us ramp_stop_us }
-    default { lassign {900 1000 600 600} low_us(0) low_us(7) after_us ramp_stop_us }
+    ss { lassign {1100 1600 1000 1000} low_us(0) low_us(7) after_us ramp_stop_us }
+    ff { lassign {350 450 300 300} low_us(0) low_us(7) after_us ramp_stop_us }
+    default { lassign {600 800 500 500} low_us(0) low_us(7) after_us ramp_stop_us }
 }
 foreach code {0 7} {
     set stop_us($code) [expr {$low_us($code) + $pulse_us + $after_us}]
