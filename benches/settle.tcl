@@ -9,24 +9,28 @@ set window_periods 64
 # Fit the run to the process
 # Each code runs until en is pulsed low. At code 0, the slowest reference
 # ring, that covers the release and about 25 periods. At code 7, the fastest,
-# it covers a conversion window and the sixteen later windows that the
-# warm-up test needs, since a slow tail costs the most reference periods
-# there. After the pulse each run
-# holds about ten sensor periods, as does the run with en rising with the
-# supply.
-switch -- [kadrix::env_value SIGNOFF_PROCESS] {
-    ss { lassign {1100 1600 1000 1000} low_us(0) low_us(7) after_us ramp_stop_us }
+# it covers about 110 reference periods after the release (tt 159, ss 121,
+# ff 251 kHz): a conversion window, the sixteen later windows that the
+# warm-up test needs, and the periods before it settles. After the pulse
+# each run holds about ten sensor periods, as does the run with en rising
+# with the supply.
+# The settle row is judged at ss alone, so the other processes leave out
+# code 0 and keep code 7, which the warm-up test takes at every corner.
+set process [kadrix::env_value SIGNOFF_PROCESS]
+set codes [expr {$process eq "ss" ? {0 7} : {7}}]
+switch -- $process {
+    ss { lassign {1100 1100 1000 1000} low_us(0) low_us(7) after_us ramp_stop_us }
     ff { lassign {350 450 300 300} low_us(0) low_us(7) after_us ramp_stop_us }
     default { lassign {600 800 500 500} low_us(0) low_us(7) after_us ramp_stop_us }
 }
-foreach code {0 7} {
+foreach code $codes {
     set stop_us($code) [expr {$low_us($code) + $pulse_us + $after_us}]
 }
 
 # Start at the lowest and highest codes with en pulsed low late in the run,
 # and at code 0 with en rising together with the supply
 set jobs {}
-foreach code {0 7} {
+foreach code $codes {
     lappend jobs [list settle_code$code $temperature \
         [kadrix::analog_fixture $vdd [kadrix::en_pulse $vdd $en_us $low_us($code) $pulse_us] [kadrix::trim_fixed $vdd $code]] \
         $stop_us($code) {v(clk_ref) v(clk_sen)}]
@@ -34,7 +38,10 @@ foreach code {0 7} {
 lappend jobs [list settle_ramp $temperature \
     [kadrix::analog_fixture $vdd [kadrix::en_with_supply $vdd] [kadrix::trim_fixed $vdd 0]] \
     $ramp_stop_us {v(clk_ref) v(clk_sen)}]
-set waves [kadrix::run_transients $folder $jobs]
+# Start the ss decks tight: at reltol 1e-3 all three stopped with "timestep too
+# small", one at the start cell's release (doc/simulation.rst)
+set tolerance [expr {$process eq "ss" ? "tight" : "loose"}]
+set waves [kadrix::run_transients $folder $jobs $tolerance]
 
 # Time each ring to 1 % of final after each rise of en
 # The final frequency of each phase is the mean of its last periods.
@@ -48,7 +55,7 @@ proc report_settle {name edges start final_periods} {
     }
 }
 set threshold [expr {$vdd / 2.0}]
-foreach case {settle_code0 settle_code7 settle_ramp} {
+foreach case [lmap job $jobs {lindex $job 0}] {
     set wave [dict get $waves $case]
     foreach ring {ref sen} {
         set edges($ring) [kadrix::rising_edges [dict get $wave time] [dict get $wave v(clk_$ring)] $threshold]

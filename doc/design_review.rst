@@ -217,6 +217,99 @@ that covers it now, or says plainly what is still open.
        0 and the sensor ring), so the code search, the fixed-code window and the settle bench no
        longer fitted.
      - high
-     - The search steps down from code 7 and the ss windows are longer. The start-up itself is
-       open: the settle row is still judged on the schematic core.
-     - ``make settle-extracted``; ``signoff/pending`` (settle-extracted); ``doc/failures.rst``
+     - The search steps down from code 7 and the ss windows are longer. The start cell of
+       finding 19 then removed the late start.
+     - settle bench on the extracted core; ``doc/failures.rst``
+
+Review of the drawn core
+------------------------
+
+A reading of the drawn core, its benches and its simulation cost raised nine more cases. Each
+names the change made and the run that covers it now, or the later part of the work that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The rings started only by amplifying noise from their balance point: on the extracted core
+       at ss the reference ring at code 0 left it 533 us after en (settle 554 us against 500 us),
+       and the seeded tap current that started them was about 19 times the amplitude of the
+       stage's shot noise, so silicon would start later still, at a different time on each
+       power-up.
+     - high
+     - A start cell in both rings: stage 1 is a NAND-type gate held by ``run``, so each ring is a
+       static chain until the bias cell's timer, charged from the bench current, releases it
+       (README, ring start).
+     - settle bench on the extracted core: 258.6 us at ss, 203.7 us at tt and 142.9 us at ff
+       (``signoff sim`` settle at each corner, commit f694c4f); ``make start-shift``
+       for the frequency shift of the cell
+   * - 20
+     - The settle row was judged on the schematic core.
+     - medium
+     - The settle bench lists ``kadrix_core`` and ``kadrix_ls``, so it takes the drawn core and
+       shifters extracted, with en pulsed low after a run and en rising with the supply.
+     - settle bench (row settle)
+   * - 21
+     - The seeded tap current stayed on for the whole run, so it added jitter to every reading:
+       the sensor's four-period means after 500 us wandered between -0.04 and +0.12 % at ss,
+       which read as a slow tail of the warm-up.
+     - medium
+     - Removed from every bench; the start cell gives each run a defined start, so no bench
+       needs noise to start a ring.
+     - every bench's deck (no current source at a ring node); settle bench
+       (``warmup_needed_periods``)
+   * - 22
+     - The schematic ring carried no estimate of the 5.5 to 6.8 fF of drawn wiring on each stage
+       node, so the schematic ring ran about 30 % faster than the drawn one (144.2 against 101.8 kHz
+       at tt, code 3).
+     - low
+     - An estimated 6 fF on every stage node of ``kadrix_ring``.
+     - stability bench (schematic ring loads); ``make start-shift``
+   * - 23
+     - The core layout's track packer places the routes by a fixed order, so wire coupling
+       between the rings, the dividers and the clocks is what the packer leaves, not a plan.
+     - medium
+     - None yet. The extracted netlist carries the drawn wiring's capacitance to the substrate
+       and between nets (Magic, C only), and every row but stability is judged on it.
+     - planned core routes, not built yet (``signoff/pending``, core-routes)
+   * - 24
+     - The sensitivity, supply and conversion benches hold code 3, the typical flattest code, at
+       every corner and do not take the code that the trim keeps for a sample.
+     - low
+     - Code 3 is the code that the trim bench keeps at tt, ss and ff on the nominal core, and
+       nine of ten mismatch seeds at tt. The error bench will take the kept code of each sample.
+     - trim bench (kept code at each corner); error bench, not built yet (``signoff/pending``,
+       error-bench)
+   * - 25
+     - The stability bench read each code's ring load 10 to 40 us after its step, from a start
+       held by ``.ic`` that left the loop in another state, and en rising during the supply
+       ramp was not run.
+     - medium
+     - The stability bench's ring run starts from zero through the start cell and reads each
+       code over whole periods once the ring has settled; the settle bench runs en rising with
+       the supply.
+     - stability bench (pm_ref, pm_sen); settle bench (``settle_ramp``)
+   * - 26
+     - The shifter's latch flip, and now the start cell's release, each a regenerative flip in
+       sub-threshold, make the simulator cut its step below 1 ns, so the whole circuit needs the
+       configuration's tight options and CI costs several times its budget.
+     - high
+     - Not fixed. Six shifter redraws did not run at default tolerances, and with 3 fF in place
+       of both shifters the core still stopped at the start cell's release at ss. Each loose deck
+       that stops runs again tight.
+     - ``doc/simulation.rst``; ``doc/failures.rst``; ``signoff/pending`` (simulation-cost,
+       shifter-charge)
+   * - 27
+     - Every conversion paid a warm-up of 128 reference periods, sized when the rings started
+       from noise while the regulators still settled, where the released rings need 5 to 9.
+     - low
+     - WARMUP of 32 reference periods. The start cell releases the rings once va has settled, and
+       the mean of both clocks over a conversion window stays within 0.1 % after 5, 6 and 9
+       periods at ss, tt and ff (code 7, ``signoff sim`` settle at each corner, commit f694c4f).
+     - settle bench (row warmup_margin at every corner); ``make test`` (a start before ready)

@@ -202,7 +202,11 @@ that was kept. Figures name the run that showed them.
    * - When en rose during the supply ramp, va overshot to about 0.75 V and the rings ran far
        above their frequency, so a 150 us run took many minutes (power bench with en at 1 us).
      - The OTA and the Miller capacitor start from the ramp with the pass gate low.
-     - Not fixed. The benches raise en after the ramp, and the case stands in ``signoff/pending``.
+     - The start cell holds both rings static until the timer releases them, and the settle bench
+       runs this case: with en rising with the supply, the reference and sensor rings are within
+       1 % of final 161 and 157 us after en at tt, 198 and 238 us at ss, and 131 and 126 us at
+       ff (``signoff sim`` settle at each corner, commit f694c4f). va itself was not plotted
+       again.
    * - The stability bench at ss found no unity-gain crossing at six of the eight codes, because
        its operating point put vb at 151 mV and va at 0.75 V (CI run of commit 0551367), and
        with 1 GOhm behind the bench current it still failed at codes 3, 4 and 6 (vb at 58 mV).
@@ -265,12 +269,29 @@ that was kept. Figures name the run that showed them.
        the running frequency (101.8 against 144.2 kHz at tt). The drawn wiring adds 5.5 to 6.8 fF
        a stage node. Code 0 starting after the sensor ring came from the noise seed: with two
        other seeds it started first, at 259 and 292 us (runs outside the project).
-     - The code search now steps down from code 7, reads each code over its last 100 us of a
-       160 us hold at ss, and the ss fixed-code window runs 400 to 760 us; the settle bench runs
-       to 1300 us. The start-up itself is not fixed: the settle row is still judged on the
-       schematic, and the extracted figure stands in ``signoff/pending`` (settle-extracted),
-       with a start cell that holds both ring outputs low and releases them after a delay, tried
-       on test netlists only.
+     - The code search steps down from code 7, and the ss windows were made longer. Then a start
+       cell in both rings (README, ring start) held each ring as a static chain until the bias
+       cell's timer released it, 106, 155 and 187 us after en at ff, tt and ss, and the settle
+       bench took the extracted core: 258.6 us at ss against 500 us (``signoff sim`` settle at ss,
+       commit f694c4f).
+   * - At reltol 1e-3 with 0.1 us steps the settle decks stopped with "timestep too small"
+       (ibias): at ss the code 7 deck at 193.8 us, at the start cell's release, the code 0 deck at
+       713.2 us and the deck with en rising with the supply at 839.2 us; at tt the code 0 deck at
+       757.0 us, at the release after the 5 us pulse of en (``signoff sim`` settle at ss and tt,
+       commit f694c4f, twice with the same stops at ss). At ngspice's default tolerances a
+       code 7 deck at tt stopped at 160.7 us with KLU and 161.6 us with Sparse 1.3, at the
+       release, with 584 warnings of r3_cmc units driven past vmax (test decks outside the
+       project).
+     - The release is a regenerative flip in sub-threshold: the timer node rises at 1.3 nA into
+       0.49 pF, the threshold inverter of L 2 um turns slowly, and the snap PMOS then throws
+       ``run`` to vdd. In a trace at the configuration's options the steps fell below 1 ns through
+       the flip, and the default-tolerance run stopped as the inverter's output began to fall.
+       With 3 fF in place of both shifters the ss code 7 deck stopped at the release all the
+       same, so no shifter redraw alone makes the loose options pass at ss. The stops at ss away
+       from a release were not traced.
+     - Not fixed. The settle bench's ss decks start at the configuration's tolerances, and every
+       other loose deck that stops runs again tight (``doc/simulation.rst``; ``signoff/pending``,
+       simulation-cost).
    * - With KLU set for every simulation, the stability deck's first operating point at tt failed
        gmin and source stepping ("singular matrix" on an rhigh unit's inner node) and fell back to
        a transient operating point, and its ring run had not ended after 37 minutes, where the

@@ -1,7 +1,7 @@
 // KADRIX conversion control
 
 module kadrix_ctrl #(
-  parameter int WARMUP = 128,
+  parameter int WARMUP = 32,
   parameter int MIN_COUNT = 64
 ) (
   input  logic        clk_ref,

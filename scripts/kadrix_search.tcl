@@ -8,13 +8,13 @@ namespace eval kadrix {
     # code also covers start-up from en, and each reading ends its code's
     # hold. The readings pick the code and give the kept code's frequency at
     # 0 and 70 C.
-    variable search_first_us 240
+    variable search_first_us 270
     variable search_hold_us 100
     variable search_window_us 50
 
     # Fixed-code runs: the window holds three periods of the slowest sensor
-    # ring wherever its edges fall (69 us a period at ss, 0 C, on the
-    # extracted core, which started 390 us after en there)
+    # ring wherever its edges fall (72 us a period at ss, 0 C, on the
+    # extracted core) and starts once every period is within 1 % of final
     variable fixed_from_us 240
     variable fixed_stop_us 420
     variable fixed_minimum_periods 3
@@ -24,10 +24,14 @@ namespace eval kadrix {
 }
 
 # Fit the windows to the process
-# At tt the rings run within 0.1 % 185 us after en and 55 us after a one-code
-# step, at ff 120 us and 45 us. On the extracted core two periods of the
-# slowest code take 31 us at tt and 61 us at ss (code 0, 0 C), so the slow
-# process reads over 100 us, 60 us after each step.
+# The start cell releases the rings 106, 155 and 187 us after en at ff, tt
+# and ss, and every period is within 1 % of final by 143, 204 and 259 us
+# (settle bench, codes 0 and 7; en rises at 10 us), so each first reading
+# starts after that.
+# After a one-code step the rings run within 0.1 % in 55 us at tt and 45 us
+# at ff. On the extracted core two periods of the slowest code take 31 us at
+# tt and 61 us at ss (code 0, 0 C), so the slow process reads over 100 us,
+# 60 us after each step.
 proc kadrix::set_search_timing {process} {
     variable search_first_us
     variable search_hold_us
@@ -36,13 +40,13 @@ proc kadrix::set_search_timing {process} {
     variable fixed_stop_us
     switch -- $process {
         ss {
-            lassign {400 160 100 400 760} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+            lassign {400 160 100 300 600} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
         ff {
             lassign {240 90 50 240 400} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
         default {
-            lassign {240 100 50 240 420} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+            lassign {270 100 50 240 420} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
     }
 }

@@ -179,7 +179,7 @@ rows are judged with the cell in place, so the trim absorbs the shift.
 
 ### Conversion sequence
 
-After en rises or reset is released, the reference domain counts 128 reference cycles before a
+After en rises or reset is released, the reference domain counts 32 reference cycles before a
 conversion may start, so the regulators and rings have settled. A start edge is captured at once and
 waits for that warm-up if it comes early. The window is raised for ncount reference cycles and
 passed to the sensor domain through a two-flop synchroniser. The sensor domain returns it through a
@@ -223,22 +223,20 @@ benches, and the extracted shifter in every bench (Results above).
 | Bench | How it runs | Rows |
 |---|---|---|
 | conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
-| trim | `benches/trim.tcl`: all eight codes stepped down from 7 inside one transient at 0 and at 70 C (240 us for the first and 100 us for each next, each read over its last 50 us; 400, 160 and 100 us at ss; 240, 90 and 50 us at ff), the flattest code kept, its readings at 0 and 70 C taken from the search, and that code held at 35 C (read from 240 to 420 us, 400 to 760 us at ss, 240 to 400 us at ff). The searches run at reltol 1e-4 and the 35 C deck at 1e-3, which read f_ref 0.02 to 0.14 % high on the fixed-code decks, so fref_drift carries up to that much | fref_drift |
+| trim | `benches/trim.tcl`: a bracketing code search at 0 and at 70 C, side by side. Codes 2, 3 and 4 are stepped inside one transient (270 us for the first code, which covers the start from en, and 100 us for each next, each read over its last 50 us; 400, 160 and 100 us at ss; 240, 90 and 50 us at ff); since the change of f_ref from 0 to 70 C falls as the code rises, two more codes at a time are read on the side where it crosses zero, until the crossing is bracketed. The flattest code is kept, its readings at 0 and 70 C are taken from the search, and that code is held at 35 C (read from 240 to 420 us, 300 to 600 us at ss, 240 to 400 us at ff). The searches run at reltol 1e-4 and the 35 C deck at 1e-3, which read f_ref 0.02 to 0.14 % high on the fixed-code decks, so fref_drift carries up to that much. `make alpha-sweep` reads all eight codes | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the ratio at 30 and 40 C at the typical flattest code 3, which the trim bench keeps at every corner (one code more lowers the reference tempco by 0.06 to 0.08 %/K, trim bench's search tables) | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
-| settle | `benches/settle.tcl`: both rings from en rising, times to 1 % of final (single periods) and 0.1 % (averaged over five reference or four sensor periods), and their margin to the 128-period warm-up, at codes 0 and 7 | settle |
+| settle | `benches/settle.tcl` on the extracted core and shifters: both rings at codes 0 and 7 from en rising and again after en is pulsed low for 5 us, and at code 0 with en rising with the supply; each ring's time to 1 % of final (single periods), and at code 7 the reference periods until the mean of both clocks over a 64-period conversion window stays within 0.1 % for sixteen later windows, against the logic's warm-up | settle |
 | stability | `benches/stability.sp`: both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code, with the cut-off rings parked at vss through 1 MOhm | pm_ref, pm_sen |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
 
-Every bench but stability starts the circuit from zero with 2 us supply ramps (uic); stability
-starts from its operating point with both rings kicked by `.ic`. Every bench feeds the bench current
-through 10 GOhm and 100 fF, drives logic inputs through 10 kOhm with 100 ns edges, and loads each
-level shifter with one sg13g2_buf_1. The whole-circuit benches add a seeded Gaussian current of
-10 pA rms, held for 5 us, at each ring tap. It is an estimate of the tap stage's shot noise, and
-stands in for the device noise that ngspice leaves out of a transient, so that the rings leave
-their balance point as va rises. `make alpha-sweep` writes `doc/alpha_sweep.rst`.
+Every bench starts the circuit from zero with 2 us supply ramps (uic), and the start cell releases
+both rings from a static state; the stability bench does so in its ring run before it reads each
+code's ring load. Every bench feeds the bench current through 10 GOhm and 100 fF, drives logic
+inputs through 10 kOhm with 100 ns edges, and loads each level shifter with one sg13g2_buf_1. No
+bench injects a current at a ring node. `make alpha-sweep` writes `doc/alpha_sweep.rst`.
 
 ### Simulator options
 
@@ -308,7 +306,6 @@ yet (`signoff/pending`, mismatch). Each table says which core it ran.
 | `make mismatch CORNER=tt` (ss, ff; `SAMPLES=10`) | trim and sensitivity on fixed mismatch seeds | `doc/mismatch_CORNER.rst` |
 | `make injection` | the ratio at trim code 3 from -0.5 to 5.5 C in 0.5 C steps at tt, across 1/3 | `doc/injection.rst` |
 | `make crossings` | both clocks at codes 0 and 7, and both loops, at ss with bcs passives, ff at 1.1 V and 70 C, and ff with wcs passives | `doc/crossings.rst` |
-| `make settle-extracted` | the settle bench at ss on the extracted core, which CI's settle row does not yet take | prints only |
 | `make power-split` | each block's current at tt with en high and low, the core's blocks as schematic leaves at top level | prints only |
 
 ## Documents
