@@ -130,7 +130,7 @@ two decks).
 | kadrix_reg | xschem leaf | five-transistor OTA (NMOS pair in weak inversion), PMOS pass device, divider of 132 rhigh units (0.7 um by 73.5 um) with taps for alpha 1.0732 to 1.2110, transmission-gate selector with the `unity` input, 1 pF Miller capacitor with a 14-unit zero resistor, 1 pF decoupling, va held at vss while en is low |
 | kadrix_ring | xschem leaf | five inverters, each pull-up and pull-down a stack of three short devices, 17 fF cap_cmim and an estimated 6 fF of wiring on every stage; the first stage is a NAND-type gate (a series NMOS and a parallel PMOS driven by `run`), so that the ring stands as a static chain with stage 1 at va until `run` rises |
 | kadrix_ls | xschem leaf and layout | three sharpening inverters on va, cross-coupled latch with a limited tail, starved output inverter; en low clears the latch so the output rests low. Drawn by `layout/kadrix_ls.tcl`, and simulated extracted in every bench |
-| kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl`; the benches of `signoff/kadrix.toml` take it extracted from that layout, except the settle and stability benches, which take the schematic leaves of the core |
+| kadrix_core | SPICE and layout | bias, both regulators and both rings (`spice/kadrix_core.spice`), drawn by `layout/kadrix_core.tcl`; the benches of `signoff/kadrix.toml` take it extracted from that layout, except the stability bench, which takes the schematic leaves of the core |
 | kadrix_analog | SPICE | kadrix_core, both level shifters, each loading one sg13g2_buf_1 (`spice/kadrix_analog.spice`) |
 | kadrix_ctrl | SystemVerilog | conversion control, `rtl/kadrix_ctrl.sv` |
 
@@ -215,8 +215,8 @@ netlist), and the
 planted fault `tests/faults/layout_tap_short.patch`, a divider tap shorted to its neighbour, which
 lvs catches. The wire estimates (cparasitic) of the schematics are left out of the LVS netlist.
 Each ring stage node is wired inside its ring row and carries 5.5 to 6.8 fF, alike in both rings.
-`signoff/kadrix.toml` simulates the extracted core in every bench but the settle and stability
-benches, and the extracted shifter in every bench (Results above).
+`signoff/kadrix.toml` simulates the extracted core in every bench but the stability bench, and
+the extracted shifter in every bench (Results above).
 
 ## Benches
 
@@ -240,56 +240,14 @@ bench injects a current at a ring node. `make alpha-sweep` writes `doc/alpha_swe
 
 ### Simulator options
 
-The configuration sets the options below for every simulation; signoff adds the seed and one
-thread. The transient decks of the command benches then set klu, the fixed-code and conversion
-decks also reltol 1e-3, and the power decks set klu.
-
-| Option | Value | Why |
-|---|---|---|
-| klu | whole-circuit transients | the KLU sparse solver in place of Sparse 1.3, set by each transient deck of the command benches and by the power decks rather than by the configuration. On the fixed-code deck at tt (code 3, 420 us, four decks side by side, outside the project) it took the same time points to within 0.01 % and gave f_ref within 0.0002 %, with 11 % less CPU on the schematic core (238 s against 267 s) and 35 % less on the extracted core (263 s against 408 s). The stability deck keeps Sparse 1.3: with KLU its first operating point failed gmin and source stepping ("singular matrix" on an rhigh unit's inner node) and fell back to a transient operating point, where Sparse 1.3's source stepping converges. The kit's start-up file warns that KLU does not yet serve every simulation. |
-| method | gear | the trapezoidal rule stopped with "timestep too small" on a ring alone at tt, and with reltol 1e-3 on the extracted core |
-| reltol | 1e-4, and 1e-3 in the fixed-code and conversion decks | Newton convergence. The fixed-code decks (trim at 35 C, sensitivity, supply) and the conversion decks set 1e-3 with steps of at most 0.1 us, which halves the time points (table below). A deck that stops early all the same starts again at once as NAME_tight at 1e-4 with steps of up to 0.5 us, and the bench log says so. The code searches and the settle bench, which take code 0, where 1e-3 stopped the ss and ff searches (`doc/failures.rst`), and the stability and power decks keep 1e-4. |
-| abstol | 1e-15 | the rings and bias legs run at nanoamperes |
-| vntol | 1e-7 | sub-threshold swings of 0.22 to 0.5 V |
-| chgtol | 1e-16 | charge truncation tolerance; 1e-15 took a third fewer time points but stopped once at ss, and 1e-17 took 4 % more |
-| trtol | 2 | with chgtol 1e-16, ring frequencies within 0.02 % of chgtol 1e-17 at tt, ss and ff (`make ring-ls`) |
-| xtrtol | 2 | conversion bench only, so that the XSPICE bridges keep trtol at 2 |
-
-Looser options were tried on the trim bench's fixed-code deck at 35 C (code 3, extracted core)
-from the CI run folders of commit 434b3b4, at each corner, outside the project, and on the ss code
-search at 0 C that stopped in a `signoff sim` trim run at reltol 1e-3 (run to 700 us). Points per
-reference period and both frequencies are read over the fixed window (240 to 420 us at tt, 400 to
-760 us at ss, 240 to 400 us at ff); frequencies are given against the configuration's options.
-Up to eight runs shared the machine, so CPU seconds compare only roughly.
-
-| Options changed from the configuration | Corner | Points per reference period | f_ref | f_sen | CPU |
-|---|---|---|---|---|---|
-| none | tt | 977 | 101.528 kHz | 41.184 kHz | 302 s |
-| reltol 1e-3 | tt | 472 | +0.088 % | +0.020 % | 186 s |
-| reltol 1e-3 | ss | 483 | +0.017 % | -0.009 % | 202 s |
-| reltol 1e-3 | ff | 466 | +0.139 % | +0.036 % | 347 s |
-| trapezoidal rule | tt | | +0.000 % | +0.000 % | 262 s |
-| default tolerances, steps of 0.1 us at most | tt | 125 | -0.229 % | -0.054 % | 68 s |
-| default tolerances, steps of 0.05 us at most | tt | | -0.127 % | -0.010 % | 78 s |
-| default tolerances, steps of 0.05 us at most | ss | | -0.033 % | +0.004 % | 121 s |
-| default tolerances | tt, ss, ff | stopped at 143.8, 223.3 and 98.8 us | | | |
-| default tolerances, steps of 0.1, 0.05 or 0.025 us at most | ff | stopped at 113.0, 160.5 and 195.5 us | | | |
-| default tolerances with trtol 2, or with reltol 3e-4, steps of 0.1 us at most | tt | stopped at 230.5 and 288.8 us | | | |
-| reltol 1e-3 with trtol 7, with chgtol 1e-15, or with the trapezoidal rule | tt | stopped at 149.2, 143.9 and 149.1 us | | | |
-| reltol 1e-3 | ss, code search at 0 C | stopped at 278.5 us | | | |
-| reltol 1e-3, steps of 0.2 us at most | ss, code search at 0 C | stopped at 262.1 us | | | |
-| reltol 3e-4 | ss, code search at 0 C | stopped at 334.1 us | | | |
-| reltol 1e-3, steps of 0.1 us at most | ss, code search at 0 C | ran to 700 us, 13 % more points than steps of up to 0.5 us | | | 321 s |
-| reltol 1e-3, steps of 0.1 us at most | ss and ff code searches at 0 C to their end (CI run of commit 9a76858) | stopped at 1454.4 and 827.8 us, during code 0 | | | |
-
-A third of the time points are rejected for truncation error at reltol 1e-3 (6,690 of 20,582
-at tt), and an itl4 of 30 left the accepted and rejected points unchanged. Every stop is
-"timestep too small" naming ibias or en, which are only the first free nodes of each deck, and
-every one came between 98 and 335 us, as the rings started; where the stops come from is in
-`doc/failures.rst`. With reltol 1e-3 CI pays about 470 points per reference period, against the
-target of 150 (pending simulation-cost). The 292 divider units cost
-about a quarter of the CPU: a deck of the schematic core to 230 us took 83 s, and 62 s with each
-unit swapped for a plain resistor in a test copy.
+The configuration sets `method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-16 trtol=2`,
+and signoff adds the seed and one thread. The command benches' transients add KLU and run loose
+(reltol 1e-3, steps of at most 0.1 us) or tight (the configuration's tolerances, steps of up to
+0.5 us), and a loose deck that stops with "timestep too small" runs again tight. The code
+searches and the settle bench's ss decks start tight. No looser set runs every deck at every
+corner: the shifter's latch and the start cell's release both make the simulator cut its step
+below 1 ns. `doc/simulation.rst` gives each option's reason, each bench's set, the loose options
+against the tight ones at tt, and every looser set tried with where it stopped.
 
 ### Studies outside CI
 
@@ -306,6 +264,7 @@ yet (`signoff/pending`, mismatch). Each table says which core it ran.
 | `make mismatch CORNER=tt` (ss, ff; `SAMPLES=10`) | trim and sensitivity on fixed mismatch seeds | `doc/mismatch_CORNER.rst` |
 | `make injection` | the ratio at trim code 3 from -0.5 to 5.5 C in 0.5 C steps at tt, across 1/3 | `doc/injection.rst` |
 | `make crossings` | both clocks at codes 0 and 7, and both loops, at ss with bcs passives, ff at 1.1 V and 70 C, and ff with wcs passives | `doc/crossings.rst` |
+| `make start-shift` | one ring with and without the start cell at the same va, at tt, ss and ff | prints only |
 | `make power-split` | each block's current at tt with en high and low, the core's blocks as schematic leaves at top level | prints only |
 
 ## Documents
@@ -314,6 +273,7 @@ yet (`signoff/pending`, mismatch). Each table says which core it ran.
 |---|---|
 | `doc/design_review.rst` | findings of the plan reviews, with the run that covers each |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
+| `doc/simulation.rst` | simulator options of each bench, and the looser sets tried |
 | `doc/alpha_sweep.rst` | f_ref at every trim code and f_sen at 0 and 70 C, typical schematic |
 | `doc/mismatch_tt.rst` | kept code, fref_drift and sensitivity of 10 mismatch seeds at tt, extracted core |
 | `doc/injection.rst` | the ratio across 1/3 in 0.5 C steps, and whether it locks |
