@@ -116,9 +116,10 @@ and power decks, which signoff runs itself, are listed as not timed). A whole CI
 transient still costs about 470 time points a reference period at reltol 1e-3 and 980 at the
 configuration's options, each dearer because of the divider units, and the code searches at ff
 are the longest runs (`signoff/pending`, simulator options below). `make conversion` prints its
-progress every 200 us of simulated time; on the extracted core and shifters it took 49 minutes of
-wall time at tt in that CI run, with other benches sharing the machine (55 CPU minutes for its
-two decks).
+progress every 200 us of simulated time. On commit 3c16fa3 it took 20.7 minutes of wall time and
+28.6 CPU minutes at tt, with two other ngspice runs on the 8-core machine: the 70 C deck ran
+through loose in 8.1 CPU minutes, but the 0 C deck stopped loose at 752.8 us after 5.1 CPU
+minutes and ran again tight. That misses the 10-minute aim (`signoff/pending`, simulation-cost).
 
 `make help` lists every target.
 
