@@ -4,14 +4,20 @@ if {[llength $argv] < 1} {
     exit 2
 }
 
-# Read one cpu file: user plus system seconds
-proc cpu_seconds {path} {
+# Read a whole file, or fail naming what is missing
+proc read_whole {path what} {
     if {![file readable $path]} {
-        error "no CPU time at $path"
+        error "no $what at $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Read one cpu file: user plus system seconds
+proc cpu_seconds {path} {
+    set text [read_whole $path "CPU time"]
     if {![regexp -line {^cpu_seconds ([0-9]+\.[0-9]+) ([0-9]+\.[0-9]+)$} $text -> user system]} {
         error "no cpu_seconds line in $path"
     }
@@ -23,12 +29,7 @@ proc cpu_seconds {path} {
 # Each deck prints "rusage time" before every reset and at its end, because a
 # reset starts the count again. Parsing and loading are left out.
 proc analysis_seconds {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_whole $path log]
     set total 0.0
     set found 0
     foreach line [split $text "\n"] {
