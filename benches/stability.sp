@@ -7,8 +7,11 @@ KADRIX regulator stability
 * The holds are sized for ss at 0 C, the slowest corner. Each ring is read
 * from 60 us after its release or code step, when it runs within 0.1 % of
 * its final frequency (the regulator settles with a time constant near
-* 15 us), over at least two whole periods of the ring at ss.
-.param start1=325u start2=450u start3=565u start4=670u start5=770u start6=865u start7=950u run_end=1035u
+* 15 us), over at least two whole periods of the ring at ss. Each hold is
+* 60 us plus 3.3 ring periods at ss, since the first edge may come nearly a
+* period after the settle (periods at ss: 29.4, 24.3, 20.1, 16.5, 13.6, 11.3,
+* 9.3 and 7.7 us for codes 0 to 7); code 0 starts at the release, 187 us.
+.param start1=350u start2=490u start3=620u start4=735u start5=840u start6=940u start7=1035u run_end=1125u
 .param settle=60u
 .csparam start1={start1} start2={start2} start3={start3} start4={start4}
 .csparam start5={start5} start6={start6} start7={start7} run_end={run_end}

@@ -347,3 +347,12 @@ that was kept. Figures name the run that showed them.
        at ss, and 73.55 and 71.70 deg at ff (``signoff sim`` stability at each corner, schematic
        ring without the stage-node estimates), for 18.7, 10.5 and 36.9 CPU minutes against 8.7,
        4.9 and 14.8 before.
+   * - In the CI run of commit 8b16970 the stability bench gave no phase margin at ss: the
+       reference ring ran fewer than two whole periods inside the holds of codes 0, 1 and 6, so
+       those codes had no ring load and their loop gain never crossed unity.
+     - The holds were sized on the ring without the stage-node estimates. With 6 fF of wiring on
+       every stage the ring at ss runs periods of 29.4 us at code 0 down to 7.7 us at code 7, and
+       the first edge after the 60 us settle can come nearly a period late, so a hold of 78 us at
+       code 0, 65 us at code 1 and 25 us at code 6 held fewer than three periods.
+     - Each hold is now 60 us plus 3.3 ring periods at ss, and the ring run ends at 1,125 us in
+       place of 1,035 us.
