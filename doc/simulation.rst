@@ -67,12 +67,14 @@ and the bench log says so.
      - fixed-code decks
      - loose, tight on a stop
      - the ss sensitivity decks at 30 and 40 C ran through loose (``signoff sim`` sensitivity at
-       ss, commit f694c4f)
+       ss, commit f694c4f); the supply deck at 1.3 V at ss stopped loose at 302 us and ran again
+       tight (CI run of commit 8b16970)
    * - conversion
      - both conversions
      - loose, tight on a stop
      - no stop in the CI run of commit cce9fc8, before the start cell; with it, the tt conversion
-       at 0 C stopped loose at 752.8 us and ran again tight (``make conversion``, commit 3c16fa3)
+       at 0 C stopped loose at 752.8 us and ran again tight (``make conversion``, commit 3c16fa3,
+       and the CI run of commit 8b16970, where the loose try cost 10.0 CPU minutes)
    * - settle
      - tt and ff
      - loose, tight on a stop

@@ -21,67 +21,74 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from a `.ci/run` on a clean clone of commit cce9fc8 (empty HOME, 8 cores,
-72 minutes of wall time, 508 CPU minutes, closing line "156 passed, 0 failed").
+The figures below come from a `.ci/run` on a clean clone of commit 2703057 (empty HOME, 8 cores,
+72 minutes of wall time, 476 CPU minutes of its children, closing line "185 passed, 0 failed").
 `signoff run signoff/kadrix.toml` ended SIGNOFF OPEN: every built row is met and every failing row
 stands in `signoff/pending`; `signoff/kadrix_core.toml` ended SIGNOFF PASS with the core at
-28,758 um2 and the level shifter at 989.8 um2. fref_drift, sensitivity, power, the conversions and
-the supply row are simulated on the core and shifters extracted from their layouts (C only, Magic),
-with the clock buffers from the kit's layout, and signoff marks them "met". The settle and
-stability rows still take the core's schematic leaves with estimated wire loads and junction areas,
-with the drawn shifters, and signoff marks them "met on the schematic" (settle:
-`signoff/pending`, settle-extracted).
+29,874 um2 and the level shifter at 989.8 um2. Every row but the phase margins is simulated on the
+core and shifters extracted from their layouts (C only, Magic), with the clock buffers from the
+kit's layout, and signoff marks them "met". The stability bench takes the core's schematic leaves
+with estimated wire loads and junction areas, with the drawn shifters, and signoff marks its rows
+"met on the schematic".
 
 | Row | Limit | tt | ss | ff | Bench | Core |
 |---|---|---|---|---|---|---|
-| fref_drift | at most 5 % | 1.98 % (code 3) | 1.73 % (code 3) | 1.53 % (code 3) | trim | extracted |
-| sensitivity | at least 0.3 %/K | 0.566 %/K | 0.654 %/K | 0.451 %/K | sensitivity | extracted |
-| power | at most 200 nW | 109.1 nW | | | power | extracted |
-| settle | at most 500 us | | 240.7 us | | settle | schematic |
-| pm_ref | at least 45 deg | 76.6 deg | 78.4 deg | 73.6 deg | stability | schematic |
-| pm_sen | at least 45 deg | 75.2 deg | 77.5 deg | 71.7 deg | stability | schematic |
-| conversion_typical, conversion | at least 1 LSB | codes 21 and 32, rise 11 | codes 16 and 25, rise 9 | codes 29 and 39, rise 10 | conversion | extracted |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.40 C | 0.47 C | 0.08 C | supply | extracted |
+| fref_drift | at most 5 % | 1.90 % (code 3) | 1.66 % (code 3) | 1.54 % (code 3) | trim | extracted |
+| sensitivity | at least 0.3 %/K | 0.569 %/K | 0.666 %/K | 0.451 %/K | sensitivity | extracted |
+| power | at most 200 nW | 108.6 nW | | | power | extracted |
+| settle | at most 500 us | | 258.6 us | | settle | extracted |
+| warmup_margin | at least 0 periods | 26 periods | 27 periods | 23 periods | settle | extracted |
+| pm_ref | at least 45 deg | 76.2 deg | 77.9 deg | 73.2 deg | stability | schematic |
+| pm_sen | at least 45 deg | 74.8 deg | 77.2 deg | 71.3 deg | stability | schematic |
+| conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 | codes 16 and 26, rise 10 | codes 29 and 40, rise 11 | conversion | extracted |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.23 C | 0.38 C | 0.09 C | supply | extracted |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) | |
-| core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.510 % | 0.200 % | core_alpha | extracted |
+| core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.097 % | 0.200 % | core_alpha | extracted |
 
 On the extracted core the rings run about 30 % slower than on the schematic (f_ref at code 3 and
 27 C in a fixed-code deck at tt, outside the project: 101.8 kHz against 144.2 kHz), because each
 ring stage node carries 5.5 to 6.8 fF of drawn wiring. The rows, which are ratios, move far less.
-The supply row rose from 0.26, 0.21 and 0.13 C (CI run of commit 434b3b4, schematic shifters and
-the configuration's tolerances) to 0.40, 0.47 and 0.08 C. That run differs in both the drawn
-shifters and reltol 1e-3, and which of the two moved the row was not run apart. The row is a
-stretch row and gates nothing.
+The supply row is a stretch row and gates nothing.
 
-The same run printed the CPU minutes of each command bench (`scripts/cpu_table.tcl`; the stability,
-power and core_alpha decks are not timed). No deck stopped early, so none ran again tight.
+The same run printed the CPU minutes of each bench (`scripts/cpu_table.tcl`: the command benches
+from the `cpu_seconds` line beside each deck, and the stability, power and core_alpha decks, which
+signoff runs itself, from ngspice's analysis times in their logs). Two loose decks stopped and ran
+again tight: the conversion at 0 C at tt (at 753 us, after 8.7 CPU minutes) and the supply deck at
+1.3 V at ss (at 302 us). The ss settle decks and the code searches start tight.
 
 | Bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| conversion | 55.2 | 54.8 | 47.1 | 157.0 |
-| sensitivity | 7.0 | 8.7 | 14.2 | 29.9 |
-| settle | - | 32.7 | - | 32.7 |
-| supply | 14.9 | 18.5 | 28.4 | 61.8 |
-| trim | 47.7 | 50.4 | 81.4 | 179.6 |
+| conversion | 48.5 | 29.4 | 26.5 | 104.4 |
+| core_alpha | 1.2 | 0.6 | 2.4 | 4.3 |
+| power | 16.4 | - | - | 16.4 |
+| sensitivity | 8.2 | 7.9 | 17.6 | 33.6 |
+| settle | 22.8 | 74.0 | 21.4 | 118.2 |
+| stability | 30.6 | 18.9 | 46.7 | 96.2 |
+| supply | 14.1 | 16.3 | 27.7 | 58.2 |
+| trim | 21.8 | 21.6 | 39.6 | 83.0 |
 
-The code searches, which run at the configuration's tolerances, and the conversions dominate. The
-architecture's budget is 125 CPU minutes for the whole of CI (`signoff/pending`, simulation-cost).
+The decks add up to 514.3 CPU minutes, more than the 476 that the run printed for its children;
+where the difference comes from was not traced. The settle bench, which also reads the warm-up
+margin at every corner, the conversions and the stability decks dominate. The whole run misses the 150 CPU-minute budget by more than three times
+(`signoff/pending`, simulation-cost).
 
-The power bench of the same run reads 90.9 nA at tt: 65.4 nA into the core (bias, both regulators
-and both rings), 16.9 and 8.6 nA in the reference and sensor level shifters, and 4.9 nA in the clock
-buffers apart. With en low the macro draws 10.0 nA: 5.6 nA in the core and 2.2 nA in each level
+The power bench of the same run reads 90.5 nA at tt: 65.7 nA into the core (bias, both regulators
+and both rings), 16.9 and 7.9 nA in the reference and sensor level shifters, and 4.8 nA in the clock
+buffers apart. With en low the macro draws 10.1 nA: 5.7 nA in the core and 2.2 nA in each level
 shifter. The drawn shifters draw more than their schematics did (6.2 and 4.2 nA, with 1.9 nA in the
 buffers, CI run of commit 434b3b4), because their wiring loads the latch and the output inverter
 (`signoff/pending`, shifter-charge). On the schematic leaves (power bench of the CI run of commit
 9974926, now `make power-split`) the split was bias 15.4 nA, the regulators 27.5 and 22.2 nA with
 their rings (5.0 and 1.7 nA), and with en low 5.1 nA in the bias cell (the bench current's input
 leg), 0.25 and 0.27 nA in the regulators and nothing measurable in the rings. The OTA tail nodes
-sit at 292 mV and the pass gates at 0.91 and 0.93 V at tt (stability bench). The rings leave their
-balance point from the seeded tap noise: at ss on the schematic core both are within 1 % of their
-final frequency 211 to 241 us after en, but on the extracted core the reference ring at code 0
-takes 554 us (`make settle-extracted`, `signoff/pending`). The same settle run puts the sensor ring
-within 0.1 % only 923.5 us after en, 177 us after the 128-cycle warm-up ends at code 7
-(`signoff/pending`, warmup-sensor). `make ring-ls` gives the schematic shifter's charge per ring
+sit at 292 mV and the pass gates at 0.91 and 0.92 V at tt (stability bench of commit 8b16970).
+
+The settle bench at ss reads each ring's time to 1 % of final from en rising: 218.0 us for the
+reference ring and 258.5 us for the sensor ring at code 0, 247.7 and 258.4 us at code 7, about the
+same after en is pulsed low for 5 us, and 197.6 and 238.3 us when en rises with the supply. The
+start cell releases the rings about 187 us after en at ss, so no ring waits on noise.
+
+`make ring-ls` gives the schematic shifter's charge per ring
 cycle:
 
 | Corner | Ring | Charge from vdd | Charge from va | Current with en low | Points per period |
@@ -110,16 +117,17 @@ On a fresh machine, two commands cover the common cases:
 source, runs `make test` and `signoff run` on every configuration in `signoff/`, and prints
 `N passed, N failed` last, after its wall time and the CPU time of its children. Before that it
 prints the CPU minutes of each bench at each corner (`scripts/cpu_table.tcl`, from the
-`cpu_seconds` line that bash's `time` writes beside each deck of a command bench; the stability
-and power decks, which signoff runs itself, are listed as not timed). A whole CI run takes about
-72 minutes on 8 cores (CI run of commit cce9fc8), far above the 30-minute aim: each whole-circuit
-transient still costs about 470 time points a reference period at reltol 1e-3 and 980 at the
-configuration's options, each dearer because of the divider units, and the code searches at ff
-are the longest runs (`signoff/pending`, simulator options below). `make conversion` prints its
-progress every 200 us of simulated time. On commit 3c16fa3 it took 20.7 minutes of wall time and
-28.6 CPU minutes at tt, with two other ngspice runs on the 8-core machine: the 70 C deck ran
-through loose in 8.1 CPU minutes, but the 0 C deck stopped loose at 752.8 us after 5.1 CPU
-minutes and ran again tight. That misses the 10-minute aim (`signoff/pending`, simulation-cost).
+`cpu_seconds` line that bash's `time` writes beside each deck of a command bench, and from
+ngspice's analysis times for the stability, power and core_alpha decks, which signoff runs
+itself). A whole CI run takes about 72 minutes on 8 cores and 476 CPU minutes (CI run of
+commit 2703057), far above the 30-minute aim and the 150 CPU-minute budget: each whole-circuit
+transient still costs about 515 time points a reference period at reltol 1e-3 and 1,050 at the
+configuration's options (`doc/simulation.rst`), each dearer because of the divider units
+(`signoff/pending`, simulation-cost). `make conversion` prints its progress every 200 us of
+simulated time. On commit 3c16fa3 it took 20.7 minutes of wall time and 28.6 CPU minutes at tt,
+with two other ngspice runs on the 8-core machine: the 70 C deck ran through loose in 8.1 CPU
+minutes, but the 0 C deck stopped loose at 752.8 us after 5.1 CPU minutes and ran again tight.
+That misses the 10-minute aim (`signoff/pending`, simulation-cost).
 
 `make help` lists every target.
 
@@ -191,7 +199,7 @@ old window high until its return has been seen, so the sensor counter never runs
 
 `make layout` draws kadrix_core with one Magic Tcl script (`layout/kadrix_core.tcl`) into
 `build/layout/kadrix_core.gds`, adds the rhigh layers that Magic leaves out, and writes the LVS
-schematic. The core covers 28,758 um2 (132.6 um by 216.8 um, CI run of commit 434b3b4), within
+schematic. The core covers 29,874 um2 (CI run of commit 2703057), within
 the 0.03 mm2 budget. Both divider strings and both Miller resistors share one field of 0.7 um by
 73.5 um units at a 0.88 um pitch, interleaved unit by unit. The field takes about two thirds of
 the core, and only a narrower unit would shrink it. The small PMOS switches of each regulator's
