@@ -9,9 +9,9 @@ set window_periods 64
 # Fit the run to the process
 # Each code runs until en is pulsed low. At code 0, the slowest reference
 # ring, that covers the release and about 25 periods. At code 7, the fastest,
-# it covers about 110 reference periods after the release (tt 159, ss 121,
-# ff 251 kHz): a conversion window, the sixteen later windows that the
-# warm-up test needs, and the periods before it settles. After the pulse
+# it covers 103, 110 and 86 reference periods after the release at tt, ss
+# and ff (159, 121 and 251 kHz): a conversion window, the sixteen later
+# windows that the warm-up test needs, and the periods before it settles. After the pulse
 # each run holds about ten sensor periods, as does the run with en rising
 # with the supply.
 # The settle row is judged at ss alone, so the other processes leave out

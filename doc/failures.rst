@@ -271,7 +271,7 @@ that was kept. Figures name the run that showed them.
        other seeds it started first, at 259 and 292 us (runs outside the project).
      - The code search steps down from code 7, and the ss windows were made longer. Then a start
        cell in both rings (README, ring start) held each ring as a static chain until the bias
-       cell's timer released it, 106, 155 and 187 us after en at ff, tt and ss, and the settle
+       cell's timer released it, 96, 145 and 177 us after en at ff, tt and ss, and the settle
        bench took the extracted core: 258.6 us at ss against 500 us (``signoff sim`` settle at ss,
        commit f694c4f).
    * - At reltol 1e-3 with 0.1 us steps the settle decks stopped with "timestep too small"
@@ -352,7 +352,8 @@ that was kept. Figures name the run that showed them.
        those codes had no ring load and their loop gain never crossed unity.
      - The holds were sized on the ring without the stage-node estimates. With 6 fF of wiring on
        every stage the ring at ss runs periods of 29.4 us at code 0 down to 7.7 us at code 7, and
-       the first edge after the 60 us settle can come nearly a period late, so a hold of 78 us at
-       code 0, 65 us at code 1 and 25 us at code 6 held fewer than three periods.
+       the first edge after the 60 us settle can come nearly a period late, so the read windows
+       after the settle, 78 us at code 0, 65 us at code 1 and 25 us at code 6, held fewer than
+       three periods.
      - Each hold is now 60 us plus 3.3 ring periods at ss, and the ring run ends at 1,125 us in
        place of 1,035 us.

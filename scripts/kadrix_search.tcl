@@ -24,10 +24,10 @@ namespace eval kadrix {
 }
 
 # Fit the windows to the process
-# The start cell releases the rings 106, 155 and 187 us after en at ff, tt
-# and ss, and every period is within 1 % of final by 143, 204 and 259 us
-# (settle bench, codes 0 and 7; en rises at 10 us), so each first reading
-# starts after that.
+# En rises at 10 us. The start cell releases the rings 96, 145 and 177 us
+# after en at ff, tt and ss, and every period is within 1 % of final by 143,
+# 204 and 259 us after en (settle bench, codes 0 and 7), so each first
+# reading starts after that.
 # After a one-code step the rings run within 0.1 % in 55 us at tt and 45 us
 # at ff. On the extracted core two periods of the slowest code take 31 us at
 # tt and 61 us at ss (code 0, 0 C), so the slow process reads over 100 us,

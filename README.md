@@ -81,12 +81,13 @@ buffers, CI run of commit 434b3b4), because their wiring loads the latch and the
 9974926, now `make power-split`) the split was bias 15.4 nA, the regulators 27.5 and 22.2 nA with
 their rings (5.0 and 1.7 nA), and with en low 5.1 nA in the bias cell (the bench current's input
 leg), 0.25 and 0.27 nA in the regulators and nothing measurable in the rings. The OTA tail nodes
-sit at 292 mV and the pass gates at 0.91 and 0.92 V at tt (stability bench of commit 8b16970).
+sit at 292 mV and the pass gates at 0.91 and 0.92 V at tt (stability bench, same run).
 
-The settle bench at ss reads each ring's time to 1 % of final from en rising: 218.0 us for the
-reference ring and 258.5 us for the sensor ring at code 0, 247.7 and 258.4 us at code 7, about the
-same after en is pulsed low for 5 us, and 197.6 and 238.3 us when en rises with the supply. The
-start cell releases the rings about 187 us after en at ss, so no ring waits on noise.
+The settle bench at ss (same run) reads each ring's time to 1 % of final from en rising: 218.0 us
+for the reference ring and 258.5 us for the sensor ring at code 0, 247.7 and 258.4 us at code 7,
+about the same after en is pulsed low for 5 us, and 197.6 and 238.3 us when en rises with the
+supply. The start cell releases the rings 187 us into the run at ss, 177 us after en rises
+(stability bench, same run), so no ring waits on noise.
 
 `make ring-ls` gives the schematic shifter's charge per ring
 cycle:
