@@ -7,32 +7,37 @@ set pulse_us 5
 set window_periods 64
 
 # Fit the run to the process
-# Each code runs until en is pulsed low. At code 0, the slowest reference
-# ring, that covers the release and about 25 periods. At code 7, the fastest,
-# it covers 103, 110 and 86 reference periods after the release at tt, ss
-# and ff (159, 121 and 251 kHz): a conversion window, the sixteen later
-# windows that the warm-up test needs, and the periods before it settles. After the pulse
-# each run holds about ten sensor periods, as does the run with en rising
-# with the supply.
-# The settle row is judged at ss alone, so the other processes leave out
-# code 0 and keep code 7, which the warm-up test takes at every corner.
+# The settle row is judged at ss alone, where code 0, the slowest reference
+# ring, runs until en is pulsed low: the release and about 25 periods. After
+# the pulse it holds about ten sensor periods, as does the run with en rising
+# with the supply. Code 7, the fastest ring, serves the warm-up test at every
+# corner and runs without the pulse, 103, 110 and 86 reference periods after
+# the release at tt, ss and ff (159, 121 and 251 kHz): a conversion window,
+# the sixteen later windows that the warm-up test needs, and the periods
+# before it settles. The other processes leave out code 0 and the pulse.
 set process [kadrix::env_value SIGNOFF_PROCESS]
-set codes [expr {$process eq "ss" ? {0 7} : {7}}]
 switch -- $process {
-    ss { lassign {1100 1100 1000 1000} low_us(0) low_us(7) after_us ramp_stop_us }
-    ff { lassign {350 450 300 300} low_us(0) low_us(7) after_us ramp_stop_us }
-    default { lassign {600 800 500 500} low_us(0) low_us(7) after_us ramp_stop_us }
+    ss { lassign {1100 1100 1000 1000} low_us(0) stop_us(7) after_us ramp_stop_us }
+    ff { lassign {{} 450 {} 300} low_us(0) stop_us(7) after_us ramp_stop_us }
+    default { lassign {{} 800 {} 500} low_us(0) stop_us(7) after_us ramp_stop_us }
 }
-foreach code $codes {
-    set stop_us($code) [expr {$low_us($code) + $pulse_us + $after_us}]
+set codes [expr {$process eq "ss" ? {0 7} : {7}}]
+if {$process eq "ss"} {
+    set stop_us(0) [expr {$low_us(0) + $pulse_us + $after_us}]
 }
 
-# Start at the lowest and highest codes with en pulsed low late in the run,
-# and at code 0 with en rising together with the supply
+# Start at the lowest code with en pulsed low late in the run, at the
+# highest code with en rising once, and at code 0 with en rising together
+# with the supply
 set jobs {}
 foreach code $codes {
+    if {$code == 0} {
+        set en_wave [kadrix::en_pulse $vdd $en_us $low_us(0) $pulse_us]
+    } else {
+        set en_wave $en_us
+    }
     lappend jobs [list settle_code$code $temperature \
-        [kadrix::analog_fixture $vdd [kadrix::en_pulse $vdd $en_us $low_us($code) $pulse_us] [kadrix::trim_fixed $vdd $code]] \
+        [kadrix::analog_fixture $vdd $en_wave [kadrix::trim_fixed $vdd $code]] \
         $stop_us($code) {v(clk_ref) v(clk_sen)}]
 }
 lappend jobs [list settle_ramp $temperature \
@@ -68,12 +73,18 @@ foreach case [lmap job $jobs {lindex $job 0}] {
         continue
     }
     set code [string range $case end end]
-    set low [expr {$low_us($code) * 1e-6}]
+    if {$code == 0} {
+        set low [expr {$low_us(0) * 1e-6}]
+    } else {
+        set low [expr {$stop_us($code) * 1e-6}]
+    }
     foreach ring {ref sen} {
         set first [kadrix::edges_between $edges($ring) 0 $low]
-        set second [kadrix::edges_between $edges($ring) [expr {$low + $pulse_us * 1e-6}] [expr {$stop_us($code) * 1e-6}]]
         report_settle settle_${ring}_code$code $first $en_us [dict get $final_periods $ring]
-        report_settle settle_${ring}_pulse_code$code $second [expr {$low_us($code) + $pulse_us}] [dict get $final_periods $ring]
+        if {$code == 0} {
+            set second [kadrix::edges_between $edges($ring) [expr {$low + $pulse_us * 1e-6}] [expr {$stop_us(0) * 1e-6}]]
+            report_settle settle_${ring}_pulse_code0 $second [expr {$low_us(0) + $pulse_us}] [dict get $final_periods $ring]
+        }
     }
     if {$code != 7} {
         continue

@@ -11,6 +11,7 @@ KADRIX regulator stability
 * 60 us plus 3.3 ring periods at ss, since the first edge may come nearly a
 * period after the settle (periods at ss: 29.4, 24.3, 20.1, 16.5, 13.6, 11.3,
 * 9.3 and 7.7 us for codes 0 to 7); code 0 starts at the release, 187 us.
+* benches/stability.tcl writes the schedule of its process over this line.
 .param start1=350u start2=490u start3=620u start4=735u start5=840u start6=940u start7=1035u run_end=1125u
 .param settle=60u
 .csparam start1={start1} start2={start2} start3={start3} start4={start4}

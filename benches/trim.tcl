@@ -16,9 +16,10 @@ foreach temperature {0 70} {
 
 # Hold the kept code at 35 C
 # The search has read the kept code at 0 and 70 C already, at the end of its
-# hold, where it has settled as far as a fixed run from en. The searches run
-# at reltol 1e-4 and this deck at 1e-3, which read f_ref 0.02 to 0.14 % high
-# on the fixed-code decks, so fref_drift carries up to that much.
+# hold, where it has settled as far as a fixed run from en. The searches and
+# this deck start at reltol 1e-3. Where one of them stops and runs again at
+# 1e-4, which reads f_ref 0.02 to 0.14 % lower on the fixed-code decks,
+# fref_drift carries up to that much; the bench log names each such deck.
 set fixed [kadrix::fixed_points $folder $code [list [list fixed_35c 35 $vdd]]]
 set readings [dict create \
     0 [dict get $search ref 0 $code] \

@@ -25,8 +25,8 @@ thread. The transient decks of the command benches then set klu, the loose decks
      - gear
      - the trapezoidal rule stopped with "timestep too small" on a ring alone at tt, and with reltol 1e-3 on the extracted core
    * - reltol
-     - 1e-4, and 1e-3 in the fixed-code and conversion decks
-     - Newton convergence. The fixed-code decks (trim at 35 C, sensitivity, supply) and the conversion decks set 1e-3 with steps of at most 0.1 us, which halves the time points (table below). A deck that stops early all the same starts again at once as NAME_tight at 1e-4 with steps of up to 0.5 us, and the bench log says so. The code searches, where 1e-3 stopped the ss and ff searches during code 0, the settle bench's ss decks, where it stopped all three, and the stability and power decks keep 1e-4 (``doc/failures.rst``).
+     - 1e-4, and 1e-3 in the fixed-code, code search and conversion decks
+     - Newton convergence. The fixed-code decks (trim at 35 C, sensitivity, supply), the bracketing code searches and the conversion decks set 1e-3 with steps of at most 0.1 us, which halves the time points (table below). A deck that stops early all the same starts again at once as NAME_tight at 1e-4 with steps of up to 0.5 us, and the bench log says so. The full code search of ``make alpha-sweep``, where 1e-3 stopped the ss and ff searches during code 0, the settle bench's ss decks, where it stopped all three, and the stability and power decks keep 1e-4 (``doc/failures.rst``).
    * - abstol
      - 1e-15
      - the rings and bias legs run at nanoamperes
@@ -61,8 +61,10 @@ and the bench log says so.
      - Why
    * - trim
      - code searches at 0 and 70 C
-     - tight
-     - loose stopped the ss and ff searches during code 0 (CI run of commit 9a76858)
+     - loose, tight on a stop
+     - the bracketing search reads codes 2 to 4 first and code 0 only where the crossing lies
+       there; loose stopped the ss and ff searches of all eight codes during code 0 (CI run of
+       commit 9a76858), so the full search of ``make alpha-sweep`` starts tight
    * - trim, sensitivity, supply
      - fixed-code decks
      - loose, tight on a stop
@@ -80,7 +82,7 @@ and the bench log says so.
      - loose, tight on a stop
      - the decks that these corners keep (code 7, and en rising with the supply) ran through
        loose; the tt code 0 deck, now run at ss alone, stopped at the release after the pulse
-       of en
+       of en, which only the ss code 0 deck now holds
    * - settle
      - ss
      - tight
@@ -88,7 +90,8 @@ and the bench log says so.
    * - stability
      - ring run and loops
      - the configuration's, Sparse 1.3
-     - KLU failed the first operating point
+     - KLU failed the first operating point; ``benches/stability.tcl`` fits the code holds to
+       the process and runs the deck as it stands
    * - power
      - both decks
      - the configuration's, KLU

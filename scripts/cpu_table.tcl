@@ -24,7 +24,6 @@ proc cpu_seconds {path} {
     return [expr {$user + $system}]
 }
 
-# Order corners as the configuration does, others after them
 # Add up ngspice's analysis times in the log of a deck that signoff runs
 # Each deck prints "rusage time" before every reset and at its end, because a
 # reset starts the count again. Parsing and loading are left out.
@@ -48,6 +47,7 @@ proc analysis_seconds {path} {
     return $total
 }
 
+# Order corners as the configuration does, others after them
 proc corner_order {a b} {
     set rank {tt 0 ss 1 ff 2}
     set ra [expr {[dict exists $rank $a] ? [dict get $rank $a] : 3}]

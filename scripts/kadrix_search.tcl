@@ -12,11 +12,11 @@ namespace eval kadrix {
     variable search_hold_us 100
     variable search_window_us 50
 
-    # Fixed-code runs: the window holds three periods of the slowest sensor
-    # ring wherever its edges fall (72 us a period at ss, 0 C, on the
-    # extracted core) and starts once every period is within 1 % of final
+    # Fixed-code runs: the window holds three whole periods of the sensor
+    # ring wherever its edges fall, at the lowest temperature of a fixed run
+    # (30 C), and starts once every period is within 1 % of final
     variable fixed_from_us 240
-    variable fixed_stop_us 420
+    variable fixed_stop_us 350
     variable fixed_minimum_periods 3
 
     # Typical flattest code, held where a bench does not search
@@ -32,6 +32,9 @@ namespace eval kadrix {
 # at ff. On the extracted core two periods of the slowest code take 31 us at
 # tt and 61 us at ss (code 0, 0 C), so the slow process reads over 100 us,
 # 60 us after each step.
+# A fixed-code window spans four sensor periods at 30 C or more: 26, 58 and
+# 9.2 us a period at tt, ss and ff on the extracted core (sensitivity bench,
+# CI run of commit 2703057), so tt reads 110 us, ss 300 us and ff 60 us.
 proc kadrix::set_search_timing {process} {
     variable search_first_us
     variable search_hold_us
@@ -43,10 +46,10 @@ proc kadrix::set_search_timing {process} {
             lassign {400 160 100 300 600} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
         ff {
-            lassign {240 90 50 240 400} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+            lassign {240 90 50 240 300} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
         default {
-            lassign {270 100 50 240 420} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
+            lassign {270 100 50 240 350} search_first_us search_hold_us search_window_us fixed_from_us fixed_stop_us
         }
     }
 }
@@ -56,10 +59,13 @@ proc kadrix::set_search_timing {process} {
 # and then two codes at a time on the side where the change of f_ref crosses
 # zero, since that change falls as the code rises. The full search steps all
 # eight codes in one transient and serves the alpha sweep.
+# The bracketing search starts loose, as the fixed-code decks do, and a deck
+# that stops runs again tight. The full search starts tight, because at
+# reltol 1e-3 the ss and ff searches stopped during code 0.
 proc kadrix::alpha_search {folder vdd {mode bracket} {temperatures {0 70}}} {
     switch -- $mode {
-        bracket { set codes {2 3 4} }
-        full { set codes {7 6 5 4 3 2 1 0} }
+        bracket { set codes {2 3 4}; set tolerance loose }
+        full { set codes {7 6 5 4 3 2 1 0}; set tolerance tight }
         default { error "search mode '$mode' is neither bracket nor full" }
     }
     set result [dict create temperatures $temperatures]
@@ -69,7 +75,7 @@ proc kadrix::alpha_search {folder vdd {mode bracket} {temperatures {0 70}}} {
 
     # Read rounds until the crossing is bracketed, four at most
     for {set round 1} {$round <= 4} {incr round} {
-        set part [kadrix::read_codes $folder $vdd $codes $round $temperatures]
+        set part [kadrix::read_codes $folder $vdd $codes $round $temperatures $tolerance]
         if {$round == 1} {
             foreach temperature $temperatures {
                 dict set result sen $temperature [dict get $part sen $temperature]
@@ -101,7 +107,7 @@ proc kadrix::alpha_search {folder vdd {mode bracket} {temperatures {0 70}}} {
 # Step some codes inside one transient per insertion and read each
 # The first code also covers start-up from en, and each reading ends its
 # code's hold.
-proc kadrix::read_codes {folder vdd codes round temperatures} {
+proc kadrix::read_codes {folder vdd codes round temperatures {tolerance tight}} {
     variable search_first_us
     variable search_hold_us
     variable search_window_us
@@ -114,7 +120,7 @@ proc kadrix::read_codes {folder vdd codes round temperatures} {
             [kadrix::analog_fixture $vdd 10 [kadrix::trim_stepped $vdd $codes $search_first_us $search_hold_us]] \
             $stop {v(clk_ref) v(clk_sen) v(xcore.vb)}]
     }
-    set waves [kadrix::run_transients $folder $jobs tight]
+    set waves [kadrix::run_transients $folder $jobs $tolerance]
 
     # Read each code at the end of its hold
     set result [dict create]

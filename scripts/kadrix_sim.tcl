@@ -84,8 +84,8 @@ proc kadrix::defines_subckt {path name} {
 # core and moved f_ref by 0.09 % at tt, 0.02 % at ss and 0.14 % at ff
 # (fixed-code decks at 35 C). It stops more often, so loose decks also hold
 # the step to 0.1 us, and a deck that stops early all the same runs again
-# with the configuration's tolerances ("tight"). The code searches, which
-# take code 0, start tight: at 1e-3 the ss and ff searches stopped during
+# with the configuration's tolerances ("tight"). The full code search, which
+# takes code 0, starts tight: at 1e-3 the ss and ff searches stopped during
 # code 0. So do the settle bench's decks at ss.
 proc kadrix::transient_options {{tolerance loose}} {
     switch -- $tolerance {

@@ -51,7 +51,7 @@ ring stage node carries 5.5 to 6.8 fF of drawn wiring. The rows, which are ratio
 The supply row is a stretch row and gates nothing.
 
 The same run printed the CPU minutes of each bench (`scripts/cpu_table.tcl`: the command benches
-from the `cpu_seconds` line beside each deck, and the stability, power and core_alpha decks, which
+from the `cpu_seconds` line beside each deck, and the power and core_alpha decks, which
 signoff runs itself, from ngspice's analysis times in their logs). Two loose decks stopped and ran
 again tight: the conversion at 0 C at tt (at 753 us, after 8.7 CPU minutes) and the supply deck at
 1.3 V at ss (at 302 us). The ss settle decks and the code searches start tight.
@@ -119,7 +119,7 @@ source, runs `make test` and `signoff run` on every configuration in `signoff/`,
 `N passed, N failed` last, after its wall time and the CPU time of its children. Before that it
 prints the CPU minutes of each bench at each corner (`scripts/cpu_table.tcl`, from the
 `cpu_seconds` line that bash's `time` writes beside each deck of a command bench, and from
-ngspice's analysis times for the stability, power and core_alpha decks, which signoff runs
+ngspice's analysis times for the power and core_alpha decks, which signoff runs
 itself). A whole CI run takes about 72 minutes on 8 cores and 476 CPU minutes (CI run of
 commit 2703057), far above the 30-minute aim and the 150 CPU-minute budget: each whole-circuit
 transient still costs about 515 time points a reference period at reltol 1e-3 and 1,050 at the
@@ -233,13 +233,13 @@ the extracted shifter in every bench (Results above).
 | Bench | How it runs | Rows |
 |---|---|---|
 | conversion | `benches/conversion.tcl`: kadrix_analog with kadrix_ctrl in Icarus through d_cosim (`benches/lib/conversion_fixture.inc`), from en rising, Ncount 64, trim code 3, at 0 and 70 C side by side, each run stopped when done rises | conversion_typical, conversion |
-| trim | `benches/trim.tcl`: a bracketing code search at 0 and at 70 C, side by side. Codes 2, 3 and 4 are stepped inside one transient (270 us for the first code, which covers the start from en, and 100 us for each next, each read over its last 50 us; 400, 160 and 100 us at ss; 240, 90 and 50 us at ff); since the change of f_ref from 0 to 70 C falls as the code rises, two more codes at a time are read on the side where it crosses zero, until the crossing is bracketed. The flattest code is kept, its readings at 0 and 70 C are taken from the search, and that code is held at 35 C (read from 240 to 420 us, 300 to 600 us at ss, 240 to 400 us at ff). The searches run at reltol 1e-4 and the 35 C deck at 1e-3, which read f_ref 0.02 to 0.14 % high on the fixed-code decks, so fref_drift carries up to that much. `make alpha-sweep` reads all eight codes | fref_drift |
+| trim | `benches/trim.tcl`: a bracketing code search at 0 and at 70 C, side by side. Codes 2, 3 and 4 are stepped inside one transient (270 us for the first code, which covers the start from en, and 100 us for each next, each read over its last 50 us; 400, 160 and 100 us at ss; 240, 90 and 50 us at ff); since the change of f_ref from 0 to 70 C falls as the code rises, two more codes at a time are read on the side where it crosses zero, until the crossing is bracketed. The flattest code is kept, its readings at 0 and 70 C are taken from the search, and that code is held at 35 C (read from 240 to 350 us, 300 to 600 us at ss, 240 to 300 us at ff). The searches and the 35 C deck start loose; where one of them stops and runs again tight, it reads f_ref 0.02 to 0.14 % lower than a loose deck would, and fref_drift carries up to that much. `make alpha-sweep` reads all eight codes | fref_drift |
 | sensitivity | `benches/sensitivity.tcl`: the ratio at 30 and 40 C at the typical flattest code 3, which the trim bench keeps at every corner (one code more lowers the reference tempco by 0.06 to 0.08 %/K, trim bench's search tables) | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
-| settle | `benches/settle.tcl` on the extracted core and shifters: both rings at codes 0 and 7 from en rising and again after en is pulsed low for 5 us, and at code 0 with en rising with the supply; each ring's time to 1 % of final (single periods), and at code 7 the reference periods until the mean of both clocks over a 64-period conversion window stays within 0.1 % for sixteen later windows, against the logic's warm-up | settle |
-| stability | `benches/stability.sp`: both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code, with the cut-off rings parked at vss through 1 MOhm | pm_ref, pm_sen |
+| settle | `benches/settle.tcl` on the extracted core and shifters: both rings at code 0 from en rising and again after en is pulsed low for 5 us (at ss, where the row is judged), at code 7 from en rising, and at code 0 with en rising with the supply; each ring's time to 1 % of final (single periods), and at code 7 the reference periods until the mean of both clocks over a 64-period conversion window stays within 0.1 % for sixteen later windows, against the logic's warm-up | settle |
+| stability | `benches/stability.tcl` runs `benches/stability.sp` with its code holds fitted to the process (60 us and 3.3 ring periods each): both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code, with the cut-off rings parked at vss through 1 MOhm | pm_ref, pm_sen |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
-| supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at the typical flattest code | supply_sensitivity (stretch) |
+| supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at 35 C and the ratio's slope at 1.3 V from 35 to 45 C, at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
 
 Every bench starts the circuit from zero with 2 us supply ramps (uic), and the start cell releases
@@ -253,8 +253,8 @@ bench injects a current at a ring node. `make alpha-sweep` writes `doc/alpha_swe
 The configuration sets `method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-16 trtol=2`,
 and signoff adds the seed and one thread. The command benches' transients add KLU and run loose
 (reltol 1e-3, steps of at most 0.1 us) or tight (the configuration's tolerances, steps of up to
-0.5 us), and a loose deck that stops with "timestep too small" runs again tight. The code
-searches and the settle bench's ss decks start tight. No looser set runs every deck at every
+0.5 us), and a loose deck that stops with "timestep too small" runs again tight. The full code
+search of `make alpha-sweep` and the settle bench's ss decks start tight. No looser set runs every deck at every
 corner: the shifter's latch and the start cell's release both make the simulator cut its step
 below 1 ns. `doc/simulation.rst` gives each option's reason, each bench's set, the loose options
 against the tight ones at tt, and every looser set tried with where it stopped.
