@@ -293,7 +293,8 @@ names the change made and the run that covers it now, or the later part of the w
      - medium
      - The stability bench's ring run starts from zero through the start cell and reads each
        code over whole periods once the ring has settled; the settle bench runs en rising with
-       the supply.
+       the supply. The ``.ic`` start's other state is no state of the circuit but the 1 pS that
+       ngspice leaves on every node after source stepping (``doc/simulation.rst``).
      - stability bench (pm_ref, pm_sen); settle bench (``settle_ramp``)
    * - 26
      - The shifter's latch flip, and now the start cell's release, each a regenerative flip in

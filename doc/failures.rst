@@ -339,8 +339,10 @@ that was kept. Figures name the run that showed them.
        outside the project).
      - The regulator settles after a code step with a time constant near 15 us, so a 40 us hold
        never settled. The ``.ic`` start leaves both regulators' OTA offset 0.28 mV higher, with
-       ibias 30 uV lower, for the whole run, at reltol 1e-3 and 1e-4 alike and with the start
-       cell in place. The node that keeps that state was not found.
+       ibias 30 uV lower, for the whole run. No node of the circuit keeps that state: its
+       operating point needed ngspice's source stepping, which leaves 1 pS from every node to
+       ground for the rest of the run, and about 40 pA of it flows out of the rhigh nodes of the
+       Miller zero resistor on each OTA's output (``doc/simulation.rst``).
      - The ring run starts from zero and the start cell releases the rings (106, 155 and 187 us
        at ff, tt and ss). Each code is read from 60 us after its step over whole periods, within
        0.1 % of final. pm_ref and pm_sen came to 76.50 and 75.11 deg at tt, 78.22 and 77.50 deg

@@ -62,9 +62,10 @@ and the bench log says so.
    * - trim
      - code searches at 0 and 70 C
      - loose, tight on a stop
-     - the bracketing search reads codes 2 to 4 first and code 0 only where the crossing lies
-       there; loose stopped the ss and ff searches of all eight codes during code 0 (CI run of
-       commit 9a76858), so the full search of ``make alpha-sweep`` starts tight
+     - the bracketing searches ran through loose at every corner (CI run of commit 33a3470);
+       they read codes 2 to 4 first and code 0 only where the crossing lies there. Loose stopped
+       the ss and ff searches of all eight codes during code 0 (CI run of commit 9a76858), so the
+       full search of ``make alpha-sweep`` starts tight
    * - trim, sensitivity, supply
      - fixed-code decks
      - loose, tight on a stop
@@ -303,3 +304,123 @@ default sets stop there at some corners, with or without the shifters.
 
 The settle decks are ``signoff sim`` settle runs at each corner on commit f694c4f; the ss stops
 came at the same times in two runs.
+
+Starts from an operating point
+------------------------------
+
+Every bench starts from zero with uic. A start from an operating point, with one stage node of
+each ring held at 0 by ``.ic``, read f_ref 0.90 % and f_sen 0.66 % fast for the whole run at tt
+(code 3, 27 C, schematic core). No node of the circuit holds that state. The operating point fell
+through dynamic gmin stepping and true gmin stepping to source stepping, which failed too, and then
+to the transient operating point. After that path ngspice keeps a conductance of gmin, 1 pS, from
+every node to ground, internal device nodes included, for the whole transient. The runs below were
+made outside the project on the bench fixture of ``scripts/kadrix_sim.tcl`` at reltol 1e-3 with a
+0.1 us step limit, and read both clocks over 400 to 600 us against the start from zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - f_ref
+     - f_sen
+     - What it shows
+   * - operating point, en high, ring outputs held at 0
+     - +0.899 %
+     - +0.664 %
+     - the operating point ended in source stepping and the transient operating point
+   * - the same, with 1 pA into 1 TOhm on a spare node
+     -
+     -
+     - the probe read 0.21 V, not 1 V, so 1.0 pS loads every node
+   * - the same, with source stepping left out (``optran 0 0 0 10n 10u 0``)
+     - +0.004 %
+     - +0.000 %
+     - no shunt
+   * - operating point with en low, en rising at 10 us
+     - -0.001 %
+     - +0.000 %
+     - solved by dynamic gmin stepping, no node differs by 0.1 mV
+   * - from zero, 2 ms
+     - -0.003 %
+     - +0.001 %
+     - over 240 to 420 us against 1 to 2 ms; no drift after 300 us
+
+The input currents match the shunt: en feeds 14 nodes at 1.2 V and drew 16.8 pA more, and trim0
+and trim1 drew 14.4 and 9.6 pA more. A DC operating point of the bias cell and both regulators
+with 1 pS forced on every node moves both OTA offsets by +0.28 mV and ibias by -30.1 uV, as the
+whole run did. Almost all of it flows from the rhigh nodes of the 14-unit Miller zero resistor,
+which sit at 0.92 V on the OTA's output. All 48 operating points of the stability bench converge
+by dynamic gmin stepping (its logs at tt, ss and ff in the CI run of commit 33a3470), a path that
+does not leave the shunt. If you start a deck from an operating point, check that its log shows neither
+source stepping nor a transient operating point.
+
+Cost of a CI run
+----------------
+
+CI is budgeted at 150 CPU minutes as ``.ci/run`` prints them. Each row below is a clean-clone CI
+run on 8 cores with an empty HOME, and the CPU minutes are those of its children.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - What changed the cost
+     - Wall time
+     - CPU minutes
+   * - cce9fc8
+     - reltol 1e-3 with 0.1 us steps on the fixed-code and conversion decks, KLU, the bracketing
+       code search
+     - 72 min
+     - 508
+   * - 2703057
+     - the start cell, so that no run waits for a ring to leave its balance point; WARMUP cut
+       from 128 to 32 reference periods; the stability deck's longer holds
+     - 72 min
+     - 476
+   * - 33a3470
+     - the code searches start loose; the stability holds and the fixed-code windows fit each
+       process; en is pulsed low at ss code 0 alone; the supply slope comes from three decks
+     - 52 min
+     - 295
+
+The cuts of commit 33a3470, per bench and in CPU minutes of the two CI runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 2703057
+     - 33a3470
+     - Cut
+   * - trim
+     - 83.0
+     - 38.6
+     - the searches ran loose at every corner (ff search decks 963 and 979 s tight, 422 and 427 s
+       loose); the ff window of the 35 C deck ends at 300 us, not 400
+   * - stability
+     - 96.2
+     - 38.9
+     - runs of 905 us at tt and 725 us at ff in place of 1,125 us
+   * - settle
+     - 118.2
+     - 66.7
+     - the code 7 decks end after the warm-up test, without the pulse of en and the ten sensor
+       periods after it; the ss code 0 deck keeps the pulse
+   * - supply
+     - 58.2
+     - 31.8
+     - three decks in place of four; windows ending at 350 us at tt and 300 us at ff
+   * - sensitivity
+     - 33.6
+     - 19.9
+     - the same windows
+   * - conversion
+     - 104.4
+     - 88.0
+     - none; the tt deck at 0 C stopped loose at 752.8 us in both runs and ran again tight
+
+What is left is the circuit's own cost. The conversions run from en through the start cell's
+release, 32 warm-up periods and 64 window periods at each end of the range, and the ss settle
+decks, which stop loose, run tight for 41 CPU minutes. No option set looser than reltol 1e-3
+runs every deck (sections above).
+

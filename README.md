@@ -21,8 +21,8 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from a `.ci/run` on a clean clone of commit 2703057 (empty HOME, 8 cores,
-72 minutes of wall time, 476 CPU minutes of its children, closing line "185 passed, 0 failed").
+The figures below come from a `.ci/run` on a clean clone of commit 33a3470 (empty HOME, 8 cores,
+52 minutes of wall time, 295 CPU minutes of its children, closing line "185 passed, 0 failed").
 `signoff run signoff/kadrix.toml` ended SIGNOFF OPEN: every built row is met and every failing row
 stands in `signoff/pending`; `signoff/kadrix_core.toml` ended SIGNOFF PASS with the core at
 29,874 um2 and the level shifter at 989.8 um2. Every row but the phase margins is simulated on the
@@ -33,15 +33,15 @@ with estimated wire loads and junction areas, with the drawn shifters, and signo
 
 | Row | Limit | tt | ss | ff | Bench | Core |
 |---|---|---|---|---|---|---|
-| fref_drift | at most 5 % | 1.90 % (code 3) | 1.66 % (code 3) | 1.54 % (code 3) | trim | extracted |
-| sensitivity | at least 0.3 %/K | 0.569 %/K | 0.666 %/K | 0.451 %/K | sensitivity | extracted |
+| fref_drift | at most 5 % | 1.94 % (code 3) | 1.64 % (code 3) | 1.72 % (code 3) | trim | extracted |
+| sensitivity | at least 0.3 %/K | 0.568 %/K | 0.666 %/K | 0.452 %/K | sensitivity | extracted |
 | power | at most 200 nW | 108.6 nW | | | power | extracted |
 | settle | at most 500 us | | 258.6 us | | settle | extracted |
 | warmup_margin | at least 0 periods | 26 periods | 27 periods | 23 periods | settle | extracted |
 | pm_ref | at least 45 deg | 76.2 deg | 77.9 deg | 73.2 deg | stability | schematic |
 | pm_sen | at least 45 deg | 74.8 deg | 77.2 deg | 71.3 deg | stability | schematic |
 | conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 | codes 16 and 26, rise 10 | codes 29 and 40, rise 11 | conversion | extracted |
-| supply_sensitivity (stretch) | at most 0.5 C | 0.23 C | 0.38 C | 0.09 C | supply | extracted |
+| supply_sensitivity (stretch) | at most 0.5 C | 0.24 C | 0.39 C | 0.10 C | supply | extracted |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) | |
 | core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.097 % | 0.200 % | core_alpha | extracted |
 
@@ -53,24 +53,25 @@ The supply row is a stretch row and gates nothing.
 The same run printed the CPU minutes of each bench (`scripts/cpu_table.tcl`: the command benches
 from the `cpu_seconds` line beside each deck, and the power and core_alpha decks, which
 signoff runs itself, from ngspice's analysis times in their logs). Two loose decks stopped and ran
-again tight: the conversion at 0 C at tt (at 753 us, after 8.7 CPU minutes) and the supply deck at
-1.3 V at ss (at 302 us). The ss settle decks and the code searches start tight.
+again tight: the conversion at 0 C at tt (at 753 us, after 6.8 CPU minutes) and the supply deck at
+1.3 V at ss (at 302 us). The ss settle decks start tight. The code searches started loose and ran
+through at every corner, so fref_drift compares readings at one set of options.
 
 | Bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| conversion | 48.5 | 29.4 | 26.5 | 104.4 |
-| core_alpha | 1.2 | 0.6 | 2.4 | 4.3 |
-| power | 16.4 | - | - | 16.4 |
-| sensitivity | 8.2 | 7.9 | 17.6 | 33.6 |
-| settle | 22.8 | 74.0 | 21.4 | 118.2 |
-| stability | 30.6 | 18.9 | 46.7 | 96.2 |
-| supply | 14.1 | 16.3 | 27.7 | 58.2 |
-| trim | 21.8 | 21.6 | 39.6 | 83.0 |
+| conversion | 39.8 | 25.1 | 23.0 | 88.0 |
+| core_alpha | 1.0 | 0.6 | 2.0 | 3.6 |
+| power | 13.7 | - | - | 13.7 |
+| sensitivity | 4.9 | 6.2 | 8.8 | 19.9 |
+| settle | 12.9 | 41.3 | 12.5 | 66.7 |
+| stability | 12.2 | 9.1 | 17.6 | 38.9 |
+| supply | 6.6 | 12.4 | 12.8 | 31.8 |
+| trim | 10.1 | 10.6 | 18.0 | 38.6 |
 
-The decks add up to 514.3 CPU minutes, more than the 476 that the run printed for its children;
-where the difference comes from was not traced. The settle bench, which also reads the warm-up
-margin at every corner, the conversions and the stability decks dominate. The whole run misses the 150 CPU-minute budget by more than three times
-(`signoff/pending`, simulation-cost).
+The decks add up to 301.1 CPU minutes, a little more than the 295 that the run printed for its
+children; where the difference comes from was not traced. The conversions and the ss settle decks,
+which run tight, lead. The whole run misses the 150 CPU-minute budget by about twice
+(`signoff/pending`, simulation-cost). `doc/simulation.rst` lists what each cut saved.
 
 The power bench of the same run reads 90.5 nA at tt: 65.7 nA into the core (bias, both regulators
 and both rings), 16.9 and 7.9 nA in the reference and sensor level shifters, and 4.8 nA in the clock
@@ -84,8 +85,8 @@ leg), 0.25 and 0.27 nA in the regulators and nothing measurable in the rings. Th
 sit at 292 mV and the pass gates at 0.91 and 0.92 V at tt (stability bench, same run).
 
 The settle bench at ss (same run) reads each ring's time to 1 % of final from en rising: 218.0 us
-for the reference ring and 258.5 us for the sensor ring at code 0, 247.7 and 258.4 us at code 7,
-about the same after en is pulsed low for 5 us, and 197.6 and 238.3 us when en rises with the
+for the reference ring and 258.5 us for the sensor ring at code 0, 218.2 and 258.6 us after en is
+pulsed low for 5 us, 247.7 and 258.4 us at code 7, and 197.6 and 238.3 us when en rises with the
 supply. The start cell releases the rings 187 us into the run at ss, 177 us after en rises
 (stability bench, same run), so no ring waits on noise.
 
@@ -120,8 +121,8 @@ source, runs `make test` and `signoff run` on every configuration in `signoff/`,
 prints the CPU minutes of each bench at each corner (`scripts/cpu_table.tcl`, from the
 `cpu_seconds` line that bash's `time` writes beside each deck of a command bench, and from
 ngspice's analysis times for the power and core_alpha decks, which signoff runs
-itself). A whole CI run takes about 72 minutes on 8 cores and 476 CPU minutes (CI run of
-commit 2703057), far above the 30-minute aim and the 150 CPU-minute budget: each whole-circuit
+itself). A whole CI run takes about 52 minutes on 8 cores and 295 CPU minutes (CI run of
+commit 33a3470), above the 30-minute aim and the 150 CPU-minute budget: each whole-circuit
 transient still costs about 515 time points a reference period at reltol 1e-3 and 1,050 at the
 configuration's options (`doc/simulation.rst`), each dearer because of the divider units
 (`signoff/pending`, simulation-cost). `make conversion` prints its progress every 200 us of
@@ -200,7 +201,7 @@ old window high until its return has been seen, so the sensor counter never runs
 
 `make layout` draws kadrix_core with one Magic Tcl script (`layout/kadrix_core.tcl`) into
 `build/layout/kadrix_core.gds`, adds the rhigh layers that Magic leaves out, and writes the LVS
-schematic. The core covers 29,874 um2 (CI run of commit 2703057), within
+schematic. The core covers 29,874 um2 (CI run of commit 33a3470), within
 the 0.03 mm2 budget. Both divider strings and both Miller resistors share one field of 0.7 um by
 73.5 um units at a 0.88 um pitch, interleaved unit by unit. The field takes about two thirds of
 the core, and only a narrower unit would shrink it. The small PMOS switches of each regulator's
