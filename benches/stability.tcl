@@ -43,16 +43,10 @@ puts "code schedule at $process: [join $schedule { }] us"
 
 # Run it with one thread and its CPU time beside it
 set status [catch {exec {*}[kadrix::timed_ngspice [list -b -o $log $deck] [file rootname $deck].cpu]} message]
-if {$status != 0 || ![file readable $log]} {
-    error "ngspice failed on $deck: $message"
+if {$status != 0} {
+    puts "ngspice: $message"
 }
-set text [kadrix::read_text $log]
-if {[regexp -line -nocase {^error.*$} $text bad]} {
-    error "ngspice reported '$bad', see $log"
-}
-if {[regexp -nocase {timestep too small|simulation interrupted|aborted} $text]} {
-    error "ngspice stopped early, see $log"
-}
+set text [kadrix::check_run stability $log $status]
 
 # Pass on the ring loads, the margins and the figures
 set figures {pm_ref_deg pm_sen_deg ota_tail_ref_v pass_gate_ref_v ota_tail_sen_v pass_gate_sen_v tail_headroom_ref_mv tail_headroom_sen_mv}

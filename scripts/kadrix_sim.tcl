@@ -226,8 +226,8 @@ proc kadrix::timed_ngspice {arguments cpu_file} {
     return [list bash -c $script $cpu_file {*}$arguments]
 }
 
-# Check an ngspice log and read its waveform
-proc kadrix::collect {name deck data log status} {
+# Check an ngspice run by its exit status and log, and return the log
+proc kadrix::check_run {name log status} {
     if {$status != 0} {
         error "ngspice exited with an error on $name, see $log"
     }
@@ -238,6 +238,12 @@ proc kadrix::collect {name deck data log status} {
     if {[regexp -nocase {timestep too small|simulation interrupted|aborted} $text]} {
         error "ngspice stopped early on $name, see $log"
     }
+    return $text
+}
+
+# Check an ngspice log and read its waveform
+proc kadrix::collect {name deck data log status} {
+    kadrix::check_run $name $log $status
     return [kadrix::read_wrdata $data]
 }
 
