@@ -42,6 +42,9 @@ close $handle
 puts "code schedule at $process: [join $schedule { }] us"
 
 # Run it with one thread and its CPU time beside it
+# Delete the old log first, so that a run that writes none cannot pass on
+# its figures.
+file delete -force $log
 set status [catch {exec {*}[kadrix::timed_ngspice [list -b -o $log $deck] [file rootname $deck].cpu]} message]
 if {$status != 0} {
     puts "ngspice: $message"
