@@ -140,8 +140,13 @@ cd $folder
 set running 0
 set status [dict create]
 set logs [dict create]
+# Start the typical deck at 0 C tight
+# Loose, it stopped at 752.8 us in the CI runs of commits 2703057 and
+# 33a3470 alike and ran again tight, which cost 7 to 10 CPU-minutes.
+set process [kadrix::env_value SIGNOFF_PROCESS]
 foreach temperature {0 70} {
-    start_conversion $folder $root $temperature loose
+    set tolerance [expr {$process eq "tt" && $temperature == 0 ? "tight" : "loose"}]
+    start_conversion $folder $root $temperature $tolerance
 }
 while {$running > 0} {
     vwait running

@@ -359,3 +359,17 @@ that was kept. Figures name the run that showed them.
        three periods.
      - Each hold is now 60 us plus 3.3 ring periods at ss, and the ring run ends at 1,125 us in
        place of 1,035 us.
+   * - With the Miller capacitor left out of the regulator (the planted fault), the stability
+       bench printed no phase margin at tt: the start cell never released the rings, so the ring
+       run gave no ring load, and the loop gain then found no unity-gain crossing (``signoff
+       sim`` stability at tt on a patched copy).
+     - The bench took each ring load from the closed loop, so a regulator that cannot settle left
+       nothing to measure. A bench that cannot run is no catch of an unstable loop.
+     - The bench now reads each code's va from operating points, runs both rings with their
+       shifters from a source at those va, and loads each regulator with its ring's averaged load
+       for the AC analysis. pm_ref and pm_sen came to 76.19 and 74.81 deg at tt, 77.91 and 77.19
+       deg at ss and 73.20 and 71.31 deg at ff, within 0.03 deg of the closed-loop bench, for
+       1.6 CPU minutes at ff against 17.6, and 3.0 at tt with the ring run tight against 12.2.
+       With the fault
+       it reads pm_ref -17.7 deg and pm_sen 7.1 deg at tt (``signoff sim`` stability at each
+       corner).

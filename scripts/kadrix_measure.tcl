@@ -437,3 +437,29 @@ proc kadrix::log_figures {path names} {
     }
     return $figures
 }
+
+# Averaged load of a ring held at a fixed va inside one window
+# The ring is read over whole periods from the first rising edge of its
+# clock after from_time to the last one before to_time. The supply current
+# is the current into the ring's va, positive. The result holds the
+# frequency, the mean current, and the load as va over that current and as
+# the switched capacitance current/(va*frequency).
+proc kadrix::averaged_ring_load {wave clock current va vdd from_time to_time {minimum_periods 3}} {
+    foreach name [list time $clock $current] {
+        if {![dict exists $wave $name]} {
+            error "no $name in the ring run"
+        }
+    }
+    if {![string is double -strict $va] || $va <= 0} {
+        error "va '$va' is not a positive number"
+    }
+    set times [dict get $wave time]
+    set edges [kadrix::edges_between [kadrix::rising_edges $times [dict get $wave $clock] [expr {$vdd / 2.0}]] $from_time $to_time]
+    set frequency [kadrix::frequency $edges $minimum_periods]
+    set mean [kadrix::window_average $times [dict get $wave $current] [lindex $edges 0] [lindex $edges end]]
+    if {$mean <= 0} {
+        error "the ring drew no current from va between [lindex $edges 0] and [lindex $edges end] s"
+    }
+    return [dict create frequency $frequency current $mean \
+        resistance [expr {$va / $mean}] capacitance [expr {$mean / ($va * $frequency)}]]
+}

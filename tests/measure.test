@@ -339,3 +339,48 @@ test lock-unpaired {temperatures without a ratio each fail} -body {
 } -returnCodes error -match glob -result {*each with one ratio*}
 
 cleanupTests
+
+# Ring load: a 100 kHz clock, and 1 nA with 2 nA more while the clock is high
+proc ring_wave {} {
+    lassign [square_wave 10e-6 0.25 0.1e-6 100e-6 0.01e-6 2e-6] times values
+    set current {}
+    foreach value $values {
+        lappend current [expr {1e-9 + 2e-9 * $value}]
+    }
+    return [dict create time $times clk $values iva $current]
+}
+
+test ring-load-known {a ring at 100 kHz drawing 1.5 nA from 0.3 V} -body {
+    set load [kadrix::averaged_ring_load [ring_wave] clk iva 0.3 1.0 5e-6 95e-6]
+    list [format %.1f [dict get $load frequency]] [format %.4g [dict get $load current]] \
+        [format %.4g [dict get $load resistance]] [format %.4g [dict get $load capacitance]]
+} -result {100000.0 1.5e-09 2e+08 5e-14}
+
+test ring-load-window {a later window reads the same ring} -body {
+    set load [kadrix::averaged_ring_load [ring_wave] clk iva 0.3 1.0 40e-6 100e-6]
+    format %.1f [dict get $load frequency]
+} -result 100000.0
+
+test ring-load-sign {a ring that feeds current into va fails} -body {
+    set wave [ring_wave]
+    set current {}
+    foreach value [dict get $wave iva] {
+        lappend current [expr {-$value}]
+    }
+    dict set wave iva $current
+    kadrix::averaged_ring_load $wave clk iva 0.3 1.0 5e-6 95e-6
+} -returnCodes error -match glob -result {the ring drew no current*}
+
+test ring-load-short {a window of two periods fails} -body {
+    kadrix::averaged_ring_load [ring_wave] clk iva 0.3 1.0 5e-6 35e-6
+} -returnCodes error -match glob -result {only 2 whole periods*}
+
+test ring-load-missing {a run without the current column fails} -body {
+    set wave [ring_wave]
+    dict unset wave iva
+    kadrix::averaged_ring_load $wave clk iva 0.3 1.0 5e-6 95e-6
+} -returnCodes error -result {no iva in the ring run}
+
+test ring-load-garbled-va {a va that is not a number fails} -body {
+    kadrix::averaged_ring_load [ring_wave] clk iva 0.3x 1.0 5e-6 95e-6
+} -returnCodes error -result {va '0.3x' is not a positive number}

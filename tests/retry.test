@@ -103,13 +103,13 @@ test stopped-early-missing {a missing log is no stop} -body {
 
 # Run the conversion bench through the fake ngspice in a folder whose name
 # holds the fake's keyword
-proc fake_conversion {keyword} {
+proc fake_conversion {keyword {process ff}} {
     global here
-    set folder [file join [temporaryDirectory] conversion_$keyword]
+    set folder [file join [temporaryDirectory] conversion_${keyword}_$process]
     file delete -force $folder
     file mkdir $folder
     set script [file join $here .. benches conversion.tcl]
-    set code [catch {exec env SIGNOFF_VDD=1.2 SIGNOFF_DIR=$folder SIGNOFF_PROCESS=tt tclsh $script 2>@1} output]
+    set code [catch {exec env SIGNOFF_VDD=1.2 SIGNOFF_DIR=$folder SIGNOFF_PROCESS=$process tclsh $script 2>@1} output]
     return [list $code $output]
 }
 
@@ -125,12 +125,19 @@ test conversion-stops {conversions that stop early run again tight, and their co
 } -result {0 2 1}
 
 test conversion-decks {the loose conversion deck sets reltol 1e-3 and 0.1 us steps, the tight one neither} -body {
-    set folder [file join [temporaryDirectory] conversion_stops]
+    set folder [file join [temporaryDirectory] conversion_stops_ff]
     set loose [kadrix::read_text [file join $folder conversion_0c.sp]]
     set tight [kadrix::read_text [file join $folder conversion_0c_tight.sp]]
     list [regexp -line {^\.options klu reltol=1e-3$} $loose] [regexp -line {^tran 0\.2u 6m 0 0\.1u uic$} $loose] \
         [regexp {reltol} $tight] [regexp -line {^tran 0\.2u 6m 0 0\.5u uic$} $tight]
 } -result {1 1 0 1}
+
+test conversion-typical-cold {at tt the 0 C conversion starts tight and the 70 C one loose} -body {
+    lassign [fake_conversion plain tt] code output
+    set folder [file join [temporaryDirectory] conversion_plain_tt]
+    list $code [file exists [file join $folder conversion_0c.sp]] [file exists [file join $folder conversion_0c_tight.sp]] \
+        [file exists [file join $folder conversion_70c.sp]] [file exists [file join $folder conversion_70c_tight.sp]]
+} -result {0 0 1 1 0}
 
 test conversion-stops-again {a conversion that stops at both tolerances fails} -body {
     lassign [fake_conversion always] code output

@@ -238,14 +238,14 @@ the extracted shifter in every bench (Results above).
 | sensitivity | `benches/sensitivity.tcl`: the ratio at 30 and 40 C at the typical flattest code 3, which the trim bench keeps at every corner (one code more lowers the reference tempco by 0.06 to 0.08 %/K, trim bench's search tables) | sensitivity |
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl` on the extracted core and shifters: both rings at code 0 from en rising and again after en is pulsed low for 5 us (at ss, where the row is judged), at code 7 from en rising, and at code 0 with en rising with the supply; each ring's time to 1 % of final (single periods), and at code 7 the reference periods until the mean of both clocks over a 64-period conversion window stays within 0.1 % for sixteen later windows, against the logic's warm-up | settle |
-| stability | `benches/stability.tcl` runs `benches/stability.sp` with its code holds fitted to the process (60 us and 3.3 ring periods each): both rings with their shifters and buffers run with the reference stepped through every code, then each regulator into its own ring's averaged load at every code, with the cut-off rings parked at vss through 1 MOhm | pm_ref, pm_sen |
+| stability | `benches/stability.tcl`: each regulator's va at every code from operating points with no load; then both rings with their shifters and buffers from a source at those va, the reference held six of its periods at each code and read over the last four; then `benches/stability.sp`, each regulator into its own ring's averaged load (va over the mean current, and the switched capacitance) at every code, with the loop gain read from an AC analysis | pm_ref, pm_sen |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at 35 C and the ratio's slope at 1.3 V from 35 to 45 C, at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
 
 Every bench starts the circuit from zero with 2 us supply ramps (uic), and the start cell releases
-both rings from a static state; the stability bench does so in its ring run before it reads each
-code's ring load. Every bench feeds the bench current through 10 GOhm and 100 fF, drives logic
+both rings from a static state. The stability bench's ring run has no start cell: its run input
+rises through 10 kOhm. Every bench feeds the bench current through 10 GOhm and 100 fF, drives logic
 inputs through 10 kOhm with 100 ns edges, and loads each level shifter with one sg13g2_buf_1. No
 bench injects a current at a ring node. `make alpha-sweep` writes `doc/alpha_sweep.rst`.
 
