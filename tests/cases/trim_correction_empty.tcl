@@ -1,0 +1,1 @@
+# Second-order correction of the two-point trim line, in 1/C
