@@ -184,15 +184,13 @@ proc kadrix::dc_deck {folder name vdd loads temperatures guess} {
     lappend lines [format ".nodeset v(vb)=%.4f v(va_ref)=%.4f v(va_sen)=%.4f" \
         [dict get $guess vb] [dict get $guess va_ref] [dict get $guess va_sen]]
 
-    # Allow each point of a fine sweep 500 iterations
-    # With ngspice's 50, points of the ss sweeps in 5 C steps fell back to
-    # source stepping, whose shunt then moved va by 0.15 % for the rest of the
-    # sweep. A coarse sweep keeps 50: its points fall back to gmin stepping,
-    # which converges, and 500 iterations made the lean sweep 2.4 times as
-    # long (tt, one mismatch sample).
-    if {$step < 10} {
-        lappend lines ".options itl2=500"
-    }
+    # Allow each sweep point more iterations than ngspice's 50
+    # With 50, points of the ss sweeps fell back to gmin stepping, which
+    # failed at some codes, or to source stepping, whose shunt then moved va
+    # by 0.15 % for the rest of the sweep. The full plan's 5 C steps needed
+    # 500 at ss. The lean plan's 35 C steps needed 200 at ss and took twice
+    # as long with 500 (one mismatch sample at ss, and at tt).
+    lappend lines ".options itl2=[expr {$step < 10 ? 500 : 200}]"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"
     foreach load $loads {
         lassign $load code ref_terms sen_terms
