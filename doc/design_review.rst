@@ -29,8 +29,9 @@ First review
      - The model lacked the 1/Va term and the alpha ratio, 1.4 to 3.2 % off over 0 to 70 C.
      - high
      - The model follows f0*(va0/Va)*exp((Va - v0)/(n*vt))*(T/T0)^m with each regulator's measured
-       Va/Vb.
-     - Not built yet. The model bench comes with the model (``kadrix:spec:model_agreement`` is pending).
+       Va/Vb, and n takes a tempco nt that the block runs showed was needed (``doc/model.rst``).
+     - model bench (row model_agreement at tt, ss and ff); ``tests/model.test`` and
+       ``tests/fit.test``
    * - 3
      - A warm-up of 32 reference cycles was shorter than the regulators' start-up at the slow corner.
      - high
@@ -62,29 +63,31 @@ First review
      - The trim procedure needs f_ref at each code, and no port brought it out.
      - high
      - ``test`` input and ``ref_test`` output at f_ref/16.
-     - ``make ctrl-cases``. The trim procedure that reads it is not built yet.
+     - ``make ctrl-cases``; the trim procedure takes f_ref at every code (``tests/trim.test``,
+       ``doc/trim.rst``)
    * - 8
      - The trim procedure assumed the cold insertion first and accepted a garbled code.
      - medium
      - Readings keyed by temperature and code, ties to the lower code, rejection of bad readings.
-     - The code choice used by the trim bench is tested in both orders and with bad input
-       (``tests/measure.test``). The production procedure is not built yet.
+     - ``tests/trim.test``: both insertion orders, ties, and every kind of bad reading, each
+       rejected by a case; the code choice of the trim bench in ``tests/measure.test``
    * - 9
      - model_agreement on integer codes at Ncount 64 cannot reach 1 %.
      - high
      - The row judges the real ratio Ncount*f_sen/f_ref from whole-cycle periods.
-     - Not built yet (model bench).
+     - model bench (row model_agreement)
    * - 10
      - A 0.5 mV regulation error between the regulators moves the ratio by more than the model's 1 %.
      - medium
      - The model uses each regulator's measured Va/Vb, and the budget is 0.2 mV differential.
-     - Not built yet (model bench). The stability bench prints each regulator's operating point.
+     - model bench: the model takes each regulator's Va/Vb at every code from the block sweeps,
+       within 0.003 % of them (``doc/model.rst``)
    * - 11
      - The error bench's CPU time was underestimated.
      - medium
-     - Codes stepped inside one transient per temperature. The trim, sensitivity and supply benches
-       already step the codes this way.
-     - CI wall time in the README
+     - The error bench fits the model to each sample's lean block runs and rates the model, with
+       no whole-core transient. Each run takes 1.1 to 1.25 CPU minutes against 1.
+     - CPU table in the README; ``signoff/pending`` (error-cost)
 
 Second review
 -------------
@@ -118,7 +121,7 @@ yet, and were judged from the plan alone; they hold for it.
      - high
      - At each insertion the procedure records the ratio code at every alpha code together with
        f_ref, and computes the words from the two ratio codes of the kept code.
-     - Not built yet. The rule stands in the pending entry of the trim procedure.
+     - ``tests/trim.test`` (readings keyed by insertion and code, both orders); error bench
    * - 3
      - A start pulse of one tag clock is lost at f_ref of 100 kHz, and done stays high from the last
        conversion for two or three reference cycles.
@@ -132,13 +135,14 @@ yet, and were judged from the plan alone; they hold for it.
      - high
      - Trim and rated accuracy at Ncount 1024 or more, words from code/Ncount, and the worst +-1 count
        applied to trim and measurement codes in the error bench.
-     - Not built yet. The rule stands in the pending entries of the error bench and of temp_error.
+     - error bench (rows temp_error and temp_error_stretch, 10 samples at each corner);
+       ``tests/error.test``
    * - 5
      - No configuration checks the layout or runs the extracted rows, so a shorted divider tap in the
        drawn core would pass.
      - high
      - A configuration of kind analog for kadrix_core, with DRC, LVS and the three extracted rows.
-     - Not built yet. It stands in the pending list with the core layout.
+     - ``signoff/kadrix_core.toml`` (drc, lvs, row core_alpha) and its planted divider-tap short
    * - 6
      - A restart soon after a window opens lets the sensor domain count on from the abandoned window,
        two counts high at f_ref/f_sen = 4.
@@ -284,8 +288,7 @@ names the change made and the run that covers it now, or the later part of the w
      - low
      - Code 3 is the code that the trim bench keeps at tt, ss and ff on the nominal core, and
        nine of ten mismatch seeds at tt. The error bench will take the kept code of each sample.
-     - trim bench (kept code at each corner); error bench, not built yet (``signoff/pending``,
-       error-bench)
+     - trim bench (kept code at each corner); error bench (the kept code of each sample)
    * - 25
      - The stability bench read each code's ring load 10 to 40 us after its step, from a start
        held by ``.ic`` that left the loop in another state, and en rising during the supply

@@ -373,3 +373,33 @@ that was kept. Figures name the run that showed them.
        With the fault
        it reads pm_ref -17.7 deg and pm_sen 7.1 deg at tt (``signoff sim`` stability at each
        corner).
+   * - The chip model's reference ring, fitted over codes 0 to 7 at 0, 35 and 70 C, missed its
+       block runs by up to 1.5 %, and the first model bench at tt read the ratio 3.2 % off the
+       extracted core at 0 C (``signoff sim`` model and model_blocks at tt and ff).
+     - The ring equation bends in Va more than its exponential does over +-6 % of va, and the
+       reference ring's slope factor falls with temperature (1.58 at 0 C and 1.50 at 70 C at
+       tt), which a constant n cannot follow.
+     - The block runs hold each ring in a band of 0.98 to 1.02 of its operating va, the
+       reference around code 3, and the ring equation takes n*(1 + nt*(T - 27 C)). The held-out
+       runs at 50 C then lie within 0.36 % (tt), and the model bench reads the ratio within
+       0.124, 0.282 and 0.043 % of the extracted core at tt, ss and ff (make model-params).
+   * - The temperature sweeps of the regulators at ss fell back to source stepping at code 2,
+       and the lean sweep of one mismatch sample at ss failed gmin stepping at code 5 (``signoff
+       sim`` model_blocks and error at ss).
+     - ngspice gives each sweep point 50 iterations (itl2). Past them it steps gmin, and then
+       the sources, whose shunt then stays on every node and moved va by 0.15 % for the rest of
+       the sweep. The regulators also have a second state with va near 0.75 V, which a sweep
+       started from another code's solution found once.
+     - The 5 C sweeps allow 500 iterations a point and the 35 C sweeps of the lean plan 200.
+       The nominal sweeps then converge with no source stepping at tt, ss and ff.
+   * - In a run of the error bench on 30 mismatch samples, 7 of the 30 ss samples stopped in the
+       lean sweep (samples 3, 5, 13, 25, 27, 28 and 29): even alone, code 0, or code 1 in one of
+       them, found no first operating point by gmin stepping. None of the 30 tt samples and none
+       of the 16 ff samples run stopped (``make error-spread``, stopped after those).
+     - Not found. ngspice warns that the sensor regulator's rhigh units exceed their vmax
+       during the failed iterations.
+     - A code that still needs stepping alone is swept again from a nodeset of every node of an
+       operating point that may step the sources, in 5 C steps. It then converges with no
+       stepping. Such a sample takes 5 to 7 CPU minutes where the others take about one
+       (samples 3 and 5 at ss, ``signoff sim`` error), and a sweep that still needs stepping
+       fails the run.

@@ -553,9 +553,85 @@ proc kadrix::run_dc {folder name vdd loads temperatures guess} {
         dict set own va_ref [expr {[dict get $guess va_ref] * (1.0732 + 0.0197 * $code) / (1.0732 + 0.0197 * 3)}]
         set again [kadrix::run_dc_deck $folder ${name}_code${code}_alone $vdd [list $load] $temperatures $own]
         if {[lindex $again 0] eq "retry"} {
-            error [lindex $again 3]
+            puts "[lindex $again 3]; running code $code again from every node of its first point"
+            set again [kadrix::run_dc_from_solution $folder ${name}_code${code}_alone $vdd $load $temperatures $own]
         }
         lappend points {*}$again
+    }
+    return $points
+}
+
+# Sweep one code from a nodeset of every node of its first point
+# Some mismatch samples at ss found no first operating point by gmin
+# stepping, even alone. An operating point that may step the sources gives
+# every node's voltage, and the sweep then starts from all of them in 5 C
+# steps and converges with no stepping, so it carries no shunt. A sweep
+# that still needs stepping fails.
+proc kadrix::run_dc_from_solution {folder name vdd load temperatures guess} {
+    # Sweep in 5 C steps, so that each point starts next to the last one
+    lassign [kadrix::sweep_range $temperatures] top bottom
+    set fine {}
+    for {set temperature $top} {$temperature >= $bottom - 1e-9} {set temperature [expr {$temperature - 5.0}]} {
+        lappend fine $temperature
+    }
+    set wanted $temperatures
+    set temperatures $fine
+    set deck [kadrix::dc_deck $folder $name $vdd [list $load] $temperatures $guess]
+    set text [kadrix::read_text $deck]
+    set control [string first ".control" $text]
+    if {$control < 0} {
+        error "no control block in $deck"
+    }
+    set nodes [file join $folder ${name}_nodes.txt]
+    file delete -force $nodes
+    set first_lines {}
+    foreach line [split [string range $text $control end] "\n"] {
+        if {[regexp {^dc temp } $line]} {
+            lappend first_lines "op" "print all > $nodes"
+            break
+        }
+        lappend first_lines $line
+    }
+    lappend first_lines ".endc" ".end"
+    set first [file join $folder ${name}_first.sp]
+    kadrix::write_lines $first [list [string range $text 0 [expr {$control - 1}]] {*}$first_lines]
+    set log [file join $folder ${name}_first.log]
+    puts "running ${name}_first: the first point of code [lindex $load 0]"
+    set status [catch {exec {*}[kadrix::timed_ngspice [list -b -o $log $first] [file rootname $first].cpu]} message]
+    kadrix::check_run ${name}_first $log $status
+    if {![file readable $nodes]} {
+        error "the first point of $name wrote no node voltages to $nodes"
+    }
+    set nodeset {}
+    foreach line [split [kadrix::read_text $nodes] "\n"] {
+        if {[regexp {^([A-Za-z0-9_.\[\]]+) = ([-+0-9.eE]+)$} [string trim $line] -> node value]} {
+            lappend nodeset ".nodeset v($node)=$value"
+        }
+    }
+    if {[llength $nodeset] < 10} {
+        error "the first point of $name gave only [llength $nodeset] node voltages in $nodes"
+    }
+    set second [regsub -line {^\.nodeset .*$} $text [string map {\\ \\\\ & \\&} [join $nodeset "\n"]]]
+    set deck [file join $folder ${name}_nodes.sp]
+    kadrix::write_lines $deck [list $second]
+    set log [file join $folder ${name}_nodes.log]
+    set data [file join $folder ${name}_code[lindex $load 0].txt]
+    set second_data [file join $folder ${name}_nodes_code[lindex $load 0].txt]
+    set second [string map [list $data $second_data] $second]
+    kadrix::write_lines $deck [list $second]
+    puts "running ${name}_nodes: [llength $nodeset] nodes set"
+    set status [catch {exec {*}[kadrix::timed_ngspice [list -b -o $log $deck] [file rootname $deck].cpu]} message]
+    kadrix::check_run ${name}_nodes $log $status
+    set points {}
+    foreach point [kadrix::parse_dc_points $log [dict create [lindex $load 0] $second_data] $temperatures] {
+        foreach temperature $wanted {
+            if {abs([lindex $point 0] - $temperature) < 1e-6} {
+                lappend points $point
+            }
+        }
+    }
+    if {[llength $points] != [llength $wanted]} {
+        error "the sweep of $name from its first point holds [llength $points] of the [llength $wanted] temperatures wanted"
     }
     return $points
 }

@@ -87,8 +87,9 @@ sit at 292 mV and the pass gates at 0.91 and 0.92 V at tt (stability bench, same
 The settle bench at ss (same run) reads each ring's time to 1 % of final from en rising: 218.0 us
 for the reference ring and 258.5 us for the sensor ring at code 0, 218.2 and 258.6 us after en is
 pulsed low for 5 us, 247.7 and 258.4 us at code 7, and 197.6 and 238.3 us when en rises with the
-supply. The start cell releases the rings 187 us into the run at ss, 177 us after en rises
-(stability bench, same run), so no ring waits on noise.
+supply. The start cell released the rings 187 us into the run at ss, 177 us after en rose, in
+the stability bench of that run, which then still ran the whole loop from zero, so no ring waits
+on noise.
 
 `make ring-ls` gives the schematic shifter's charge per ring
 cycle:
@@ -239,6 +240,8 @@ the extracted shifter in every bench (Results above).
 | power | `benches/power.sp`: kadrix_analog expanded at top level, every block's current averaged after settling, and every block's current again with en held low | power |
 | settle | `benches/settle.tcl` on the extracted core and shifters: both rings at code 0 from en rising and again after en is pulsed low for 5 us (at ss, where the row is judged), at code 7 from en rising, and at code 0 with en rising with the supply; each ring's time to 1 % of final (single periods), and at code 7 the reference periods until the mean of both clocks over a 64-period conversion window stays within 0.1 % for sixteen later windows, against the logic's warm-up | settle |
 | stability | `benches/stability.tcl`: each regulator's va at every code from operating points with no load; then both rings with their shifters and buffers from a source at those va, the reference held six of its periods at each code and read over the last four; then `benches/stability.sp`, each regulator into its own ring's averaged load (va over the mean current, and the switched capacitance) at every code, with the loop gain read from an AC analysis | pm_ref, pm_sen |
+| model | `benches/model.tcl`: the block runs (bias cell and both regulators swept over temperature at every code, each ring with its shifter and buffer from a fixed va in a band around its operating va), the fit of the chip model, the model in Icarus at every code at 0, 27 and 70 C, and the extracted core at the model's flattest code at 0, 27 and 70 C in the fixed-code windows; the largest error of the ratio between the model and the transistors (`doc/model.rst`) | model_agreement |
+| error | `benches/error.tcl`, on 10 mismatch seeds at each corner: the lean block runs of the seed, the fit of f0 and v0 of each ring on the corner's committed set, the trim procedure on the model's readings at 0 and 70 C at Ncount 1024 with every ratio code one count off either way, and the largest error over 0 to 70 C in 5 C steps with the second-order correction | temp_error, temp_error_stretch (stretch) |
 | ring_ls | `make ring-ls CORNER=tt` (ss, ff): one ring with its shifter and buffer from a 10 kOhm and 2 pF supply, printing the shifter's charge per cycle, its current with va collapsed and the time points per period; outside CI | none |
 | supply | `benches/supply.tcl`: the ratio at 1.1 and 1.3 V at 35 C and the ratio's slope at 1.3 V from 35 to 45 C, at the typical flattest code | supply_sensitivity (stretch) |
 | ctrl_cases | `make ctrl-cases`: directed kadrix_ctrl testbench in Icarus | ctrl_cases, ctrl_cases_checks |
@@ -277,6 +280,9 @@ yet (`signoff/pending`, mismatch). Each table says which core it ran.
 | `make crossings` | both clocks at codes 0 and 7, and both loops, at ss with bcs passives, ff at 1.1 V and 70 C, and ff with wcs passives | `doc/crossings.rst` |
 | `make start-shift` | one ring with and without the start cell at the same va, at tt, ss and ff | prints only |
 | `make power-split` | each block's current at tt with en high and low, the core's blocks as schematic leaves at top level | prints only |
+| `make model-params` | the model bench at tt, ss and ff, each fitted set copied with a generated header | `rtl/params/kadrix_model_CORNER.txt` |
+| `make trim-correction` | the typical model at every code at 0 and 70 C and at the kept code from 0 to 70 C, and the fit of the trim's second-order term | `scripts/kadrix_trim_correction.tcl` |
+| `make error-spread` (`ERROR_SAMPLES=30`) | the error bench on fixed mismatch seeds at tt, ss and ff | `doc/temp_error.rst` |
 
 ## Documents
 
@@ -285,6 +291,9 @@ yet (`signoff/pending`, mismatch). Each table says which core it ran.
 | `doc/design_review.rst` | findings of the plan reviews, with the run that covers each |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
 | `doc/simulation.rst` | simulator options of each bench, and the looser sets tried |
+| `doc/model.rst` | the chip model, its equations, ports and parameter sets, and how to use it in a tag simulation |
+| `doc/trim.rst` | the production trim procedure, its readings file, its words and the code-to-temperature formula |
+| `doc/temp_error.rst` | the temperature error after trim on 30 mismatch seeds at every corner, with the kept codes |
 | `doc/alpha_sweep.rst` | f_ref at every trim code and f_sen at 0 and 70 C, typical schematic |
 | `doc/mismatch_tt.rst` | kept code, fref_drift and sensitivity of 10 mismatch seeds at tt, extracted core |
 | `doc/injection.rst` | the ratio across 1/3 in 0.5 C steps, and whether it locks |
