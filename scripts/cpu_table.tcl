@@ -58,6 +58,15 @@ proc corner_order {a b} {
     return [string compare $a $b]
 }
 
+# List the files of one run folder and of the folders below it
+proc file_list {folder pattern} {
+    set found [glob -nocomplain -type f -directory $folder $pattern]
+    foreach below [glob -nocomplain -type d -directory $folder *] {
+        lappend found {*}[file_list $below $pattern]
+    }
+    return [lsort $found]
+}
+
 # Sum each bench's decks at each corner
 set minutes [dict create]
 set corners {}
@@ -69,31 +78,44 @@ foreach spec $argv {
     foreach bench_dir [lsort [glob -nocomplain -type d -directory $spec *]] {
         set bench [file tail $bench_dir]
         foreach corner_dir [lsort [glob -nocomplain -type d -directory $bench_dir *]] {
+            # Add each mismatch sample to its corner
             set corner [file tail $corner_dir]
-            set decks [lsort [glob -nocomplain -type f -directory $corner_dir *.sp]]
+            regexp {^(.+)_sample_[0-9]+$} $corner -> corner
+            set decks [file_list $corner_dir *.sp]
             if {[llength $decks] == 0} {
                 continue
             }
+            # Add every deck's time, and a CPU file left by an earlier run of a
+            # deck that was written again (NAME_short.cpu)
             set total 0.0
-            set timed 0
+            set counted {}
             foreach deck $decks {
                 if {[file tail $deck] eq "run.sp"} {
-                    set reader [list analysis_seconds [file join $corner_dir run.log]]
+                    set reader [list analysis_seconds [file join [file dirname $deck] run.log]]
                 } else {
                     set reader [list cpu_seconds [file rootname $deck].cpu]
+                    lappend counted [file rootname $deck].cpu
                 }
                 if {[catch $reader seconds]} {
                     puts stderr $seconds
                     exit 1
                 }
                 set total [expr {$total + $seconds}]
-                incr timed
             }
-            if {$timed > 0} {
-                dict set minutes $bench $corner [expr {$total / 60.0}]
-                if {$corner ni $corners} {
-                    lappend corners $corner
+            foreach cpu_file [file_list $corner_dir *.cpu] {
+                if {$cpu_file in $counted} {
+                    continue
                 }
+                if {[catch {cpu_seconds $cpu_file} seconds]} {
+                    puts stderr $seconds
+                    exit 1
+                }
+                set total [expr {$total + $seconds}]
+            }
+            set before [expr {[dict exists $minutes $bench $corner] ? [dict get $minutes $bench $corner] : 0.0}]
+            dict set minutes $bench $corner [expr {$before + $total / 60.0}]
+            if {$corner ni $corners} {
+                lappend corners $corner
             }
         }
     }

@@ -50,4 +50,15 @@ test cpu-no-folder {a missing run folder fails} -body {
     cpu_table no_such_case
 } -returnCodes error -match glob -result {*no run folder at*}
 
+test cpu-samples {every mismatch sample adds to its corner, with decks in subfolders and the CPU file of an earlier run} -body {
+    set text [cpu_table cpu_samples]
+    list [regexp -line {^\| Bench \| tt \| ss \| all \|$} $text] \
+        [regexp -line {^\| error \| 2.2 \| 1.5 \| 3.7 \|$} $text] \
+        [regexp -line {^timed CPU minutes = 3.7$} $text]
+} -result {1 1 1}
+
+test cpu-samples-missing {a deck in a sample's subfolder without its CPU time fails} -body {
+    cpu_table cpu_samples_missing
+} -returnCodes error -match glob -result {*dc.cpu*}
+
 cleanupTests
