@@ -75,3 +75,33 @@ Agreement with the transistors
 The model bench (``benches/model.tcl``) fits the model, keeps the flattest code of the model,
 runs the extracted core at that code at 0, 27 and 70 C, and prints ``ratio_error_pct``, the
 largest error of the ratio Ncount*f_sen/f_ref from whole-cycle periods (row model_agreement).
+
+The CI run of commit eb31daa gave these ratios at Ncount 64, each model set fitted in that run:
+
+====== ========= ================= ================= ================= ===========
+Corner Kept code 0 C model / core  27 C model / core 70 C model / core Largest error
+====== ========= ================= ================= ================= ===========
+tt     3         21.047 / 21.021   24.833 / 24.836   31.383 / 31.391   0.124 %
+ss     3         15.795 / 15.751   19.251 / 19.260   25.249 / 25.251   0.282 %
+ff     3         28.745 / 28.757   32.741 / 32.750   39.441 / 39.424   0.043 %
+====== ========= ================= ================= ================= ===========
+
+Both model rings run about 8 % faster than the extracted rings, because the schematic ring's
+stage nodes carry less wiring than the drawn ones, and that offset cancels in the ratio. The
+sensor regulator's unity tie moved to a reference tap in the core (the planted fault
+``tests/faults/sensor_tap.patch``) puts the transistors' ratio 48 % above the model at tt.
+
+The model bench takes 11 to 23 CPU minutes a corner against its budget of 10, and its block
+runs 3.3 to 4.3 against 3 (``signoff/pending``, model-cost).
+
+Temperature error
+-----------------
+
+The error bench (``benches/error.tcl``) runs once for each of 10 mismatch seeds at each corner.
+It fits the model to the lean block runs of its seed, runs the trim procedure
+(``doc/trim.rst``) on the model's readings at 0 and 70 C at Ncount 1024, and rates the trimmed
+part over 0 to 70 C in 5 C steps. Every ratio code, at both insertions and in the rating, is
+tried one count off either way, and the largest error is ``temp_error_c`` (rows temp_error and
+temp_error_stretch). The CI run of commit eb31daa read at most 1.33, 1.56 and 1.87 C at tt, ss
+and ff, against 2.5 C, and missed the stretch bound of 1.5 C at ff. ``make error-spread`` runs
+30 seeds at each corner into ``doc/temp_error.rst``.

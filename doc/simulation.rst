@@ -357,7 +357,9 @@ source stepping nor a transient operating point.
 Cost of a CI run
 ----------------
 
-CI is budgeted at 150 CPU minutes as ``.ci/run`` prints them. Each row below is a clean-clone CI
+CI is budgeted at 150 CPU minutes as ``.ci/run`` prints them, and at 220 once the model, the
+error bench and the planted faults run in it, because a machine that checks a change may have
+only 2 cores. Each row below is a clean-clone CI
 run on 8 cores with an empty HOME, and the CPU minutes are those of its children.
 
 .. list-table::
@@ -382,6 +384,13 @@ run on 8 cores with an empty HOME, and the CPU minutes are those of its children
        process; en is pulsed low at ss code 0 alone; the supply slope comes from three decks
      - 52 min
      - 295
+   * - eb31daa
+     - the stability bench runs the rings from a source at each code's va in place of the whole
+       loop (38.9 to 5.9 CPU minutes); the typical conversion at 0 C starts tight; the model and
+       error benches and both planted circuit faults are added (59.0, 51.1, 4.6 and 40.8 CPU
+       minutes); the machine was shared with a 30-seed error run for most of the run
+     - 77 min
+     - 505
 
 The cuts of commit 33a3470, per bench and in CPU minutes of the two CI runs:
 

@@ -21,15 +21,16 @@ reference cycles and returns that count as the code.
 
 ## Results
 
-The figures below come from a `.ci/run` on a clean clone of commit 33a3470 (empty HOME, 8 cores,
-52 minutes of wall time, 295 CPU minutes of its children, closing line "185 passed, 0 failed").
-`signoff run signoff/kadrix.toml` ended SIGNOFF OPEN: every built row is met and every failing row
-stands in `signoff/pending`; `signoff/kadrix_core.toml` ended SIGNOFF PASS with the core at
-29,874 um2 and the level shifter at 989.8 um2. Every row but the phase margins is simulated on the
-core and shifters extracted from their layouts (C only, Magic), with the clock buffers from the
-kit's layout, and signoff marks them "met". The stability bench takes the core's schematic leaves
-with estimated wire loads and junction areas, with the drawn shifters, and signoff marks its rows
-"met on the schematic".
+The figures below come from a `.ci/run` on a clean clone of commit eb31daa (empty HOME, 8 cores,
+77 minutes of wall time, 505 CPU minutes of its children, closing line "335 passed, 0 failed").
+`signoff run signoff/kadrix.toml` ended SIGNOFF OPEN: every built row is met, both planted circuit
+faults are caught, and every failing row stands in `signoff/pending`; `signoff/kadrix_core.toml`
+ended SIGNOFF PASS with the core at 29,874 um2 and the level shifter at 989.8 um2. Every row but
+the phase margins and the model's rows is simulated on the core and shifters extracted from their
+layouts (C only, Magic), with the clock buffers from the kit's layout, and signoff marks them
+"met". The stability bench and the model's block runs take the core's schematic leaves with
+estimated wire loads and junction areas, with the drawn shifters, and signoff marks their rows
+"met on the schematic". The model bench compares that model with the extracted core.
 
 | Row | Limit | tt | ss | ff | Bench | Core |
 |---|---|---|---|---|---|---|
@@ -42,6 +43,9 @@ with estimated wire loads and junction areas, with the drawn shifters, and signo
 | pm_sen | at least 45 deg | 74.8 deg | 77.2 deg | 71.3 deg | stability | schematic |
 | conversion_typical, conversion | at least 1 LSB | codes 21 and 31, rise 10 | codes 16 and 26, rise 10 | codes 29 and 40, rise 11 | conversion | extracted |
 | supply_sensitivity (stretch) | at most 0.5 C | 0.24 C | 0.39 C | 0.10 C | supply | extracted |
+| model_agreement | at most 1 % | 0.124 % | 0.282 % | 0.043 % | model | model from schematic blocks, against the extracted core |
+| temp_error | at most 2.5 C | 1.33 C | 1.56 C | 1.87 C | error (10 seeds a corner) | model from schematic blocks |
+| temp_error_stretch (stretch) | at most 1.5 C | 1.33 C | 1.56 C | 1.87 C, missed | error | model from schematic blocks |
 | ctrl_cases | 0 failures | 0 of 74 checks failed | | | ctrl_cases (Icarus) | |
 | core_alpha (kadrix_core) | at most 0.8 % | 0.127 % | 0.097 % | 0.200 % | core_alpha | extracted |
 
@@ -52,25 +56,35 @@ The supply row is a stretch row and gates nothing.
 
 The same run printed the CPU minutes of each bench (`scripts/cpu_table.tcl`: the command benches
 from the `cpu_seconds` line beside each deck, and the power and core_alpha decks, which
-signoff runs itself, from ngspice's analysis times in their logs). Two loose decks stopped and ran
-again tight: the conversion at 0 C at tt (at 753 us, after 6.8 CPU minutes) and the supply deck at
-1.3 V at ss (at 302 us). The ss settle decks start tight. The code searches started loose and ran
-through at every corner, so fref_drift compares readings at one set of options.
+signoff runs itself, from ngspice's analysis times in their logs). The table below was read from
+that run's folders by the CPU table of commit 4e9bd15, which also counts the decks in the error
+bench's sample folders and each planted fault's reruns; the table that the run itself printed
+missed the error bench. Two loose decks stopped and ran again tight: the model bench's core deck
+at 0 C at ss and the supply deck at 1.3 V at ss. The typical conversion at 0 C, the ss settle
+decks and the full code search start tight.
 
 | Bench | tt | ss | ff | all |
 |---|---|---|---|---|
-| conversion | 39.8 | 25.1 | 23.0 | 88.0 |
-| core_alpha | 1.0 | 0.6 | 2.0 | 3.6 |
-| power | 13.7 | - | - | 13.7 |
-| sensitivity | 4.9 | 6.2 | 8.8 | 19.9 |
-| settle | 12.9 | 41.3 | 12.5 | 66.7 |
-| stability | 12.2 | 9.1 | 17.6 | 38.9 |
-| supply | 6.6 | 12.4 | 12.8 | 31.8 |
-| trim | 10.1 | 10.6 | 18.0 | 38.6 |
+| conversion | 46.5 | 34.4 | 31.7 | 112.6 |
+| core_alpha | 1.1 | 0.6 | 2.5 | 4.2 |
+| error (10 seeds a corner) | 12.6 | 28.6 | 9.9 | 51.1 |
+| model | 15.0 | 21.6 | 22.5 | 59.0 |
+| power | 17.1 | - | - | 17.1 |
+| sensitivity | 6.3 | 8.2 | 11.6 | 26.1 |
+| settle | 18.6 | 56.1 | 19.5 | 94.2 |
+| stability | 1.9 | 2.2 | 1.8 | 5.9 |
+| supply | 9.4 | 17.2 | 17.8 | 44.4 |
+| trim | 13.2 | 13.8 | 23.7 | 50.8 |
+| fault: regulator without its Miller capacitor (stability) | 1.5 | 1.7 | 1.4 | 4.6 |
+| fault: sensor at a reference tap (model) | 10.8 | 14.8 | 15.2 | 40.8 |
 
-The decks add up to 301.1 CPU minutes, a little more than the 295 that the run printed for its
-children; where the difference comes from was not traced. The conversions and the ss settle decks,
-which run tight, lead. The whole run misses the 150 CPU-minute budget by about twice
+The decks add up to 510.9 CPU minutes, against the 505 that the run printed for its children.
+These figures run high: an error bench run of 30 seeds (`make error-spread`, at most three
+ngspice at once) and one single-seed error run shared the machine with most of this CI run, and
+the load stood at 13 to 16 on 8 cores. The same model bench took 40.8 CPU minutes as the sensor
+fault's rerun near the end of the run, against 59.0, and every bench that also ran in the CI run
+of commit 33a3470 took 17 to 41 % more here than there, although of those only the stability
+bench and the typical conversion changed. The whole run misses the 220 CPU-minute budget by about twice
 (`signoff/pending`, simulation-cost). `doc/simulation.rst` lists what each cut saved.
 
 The power bench of the same run reads 90.5 nA at tt: 65.7 nA into the core (bias, both regulators
@@ -122,15 +136,16 @@ source, runs `make test` and `signoff run` on every configuration in `signoff/`,
 prints the CPU minutes of each bench at each corner (`scripts/cpu_table.tcl`, from the
 `cpu_seconds` line that bash's `time` writes beside each deck of a command bench, and from
 ngspice's analysis times for the power and core_alpha decks, which signoff runs
-itself). A whole CI run takes about 52 minutes on 8 cores and 295 CPU minutes (CI run of
-commit 33a3470), above the 30-minute aim and the 150 CPU-minute budget: each whole-circuit
-transient still costs about 515 time points a reference period at reltol 1e-3 and 1,050 at the
-configuration's options (`doc/simulation.rst`), each dearer because of the divider units
-(`signoff/pending`, simulation-cost). `make conversion` prints its progress every 200 us of
+itself). A whole CI run took 77 minutes on 8 cores and 505 CPU minutes (CI run of commit
+eb31daa, on a machine shared with other runs), above the 30-minute aim and the 220 CPU-minute
+budget: each whole-circuit transient still costs about 515 time points a reference period at
+reltol 1e-3 and 1,050 at the configuration's options (`doc/simulation.rst`), each dearer because
+of the divider units (`signoff/pending`, simulation-cost). `make conversion` prints its progress every 200 us of
 simulated time. On commit 3c16fa3 it took 20.7 minutes of wall time and 28.6 CPU minutes at tt,
 with two other ngspice runs on the 8-core machine: the 70 C deck ran through loose in 8.1 CPU
 minutes, but the 0 C deck stopped loose at 752.8 us after 5.1 CPU minutes and ran again tight.
-That misses the 10-minute aim (`signoff/pending`, simulation-cost).
+That misses the 10-minute aim (`signoff/pending`, simulation-cost). Since commit b24b4b7 the 0 C
+deck at tt starts tight, which saves its loose start; `make conversion` was not timed again.
 
 `make help` lists every target.
 
