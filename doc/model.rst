@@ -86,8 +86,9 @@ ss     3         15.795 / 15.751   19.251 / 19.260   25.249 / 25.251   0.282 %
 ff     3         28.745 / 28.757   32.741 / 32.750   39.441 / 39.424   0.043 %
 ====== ========= ================= ================= ================= ===========
 
-Both model rings run about 8 % faster than the extracted rings, because the schematic ring's
-stage nodes carry less wiring than the drawn ones, and that offset cancels in the ratio. The
+Both model rings run about 8 % faster than the extracted rings (model bench at tt), and that
+offset cancels in the ratio. The drawn ring's stage nodes carry more wiring than the schematic
+ring's estimates, which would slow it, but no run has split the offset by its causes. The
 sensor regulator's unity tie moved to a reference tap in the core (the planted fault
 ``tests/faults/sensor_tap.patch``) puts the transistors' ratio 48 % above the model at tt.
 
