@@ -402,4 +402,8 @@ that was kept. Figures name the run that showed them.
        operating point that may step the sources, in 5 C steps. It then converges with no
        stepping. Such a sample takes 5 to 7 CPU minutes where the others take about one
        (samples 3 and 5 at ss, ``signoff sim`` error), and a sweep that still needs stepping
-       fails the run.
+       fails the run. Seeds 23, 25, 26, 27, 28 and 29 of 30 at ss still stop: one code each
+       failed gmin stepping in the sweep from every node as well. Seeds 11, 26 and 28 of 30 at
+       ff stop in the ring deck at 70 C, which ended before its periods even when run again
+       longer ("short run"). The ten seeds that CI runs at each corner all run through
+       (``make error-spread`` on the bench of commit eb31daa, ``doc/temp_error.rst``).

@@ -286,7 +286,10 @@ benches and the crossing corners that only they use; it lies outside `signoff/`,
 it, and it repeats the main configuration's simulator options. The crossings and injection tables in
 `doc/` were made on the schematic core, before the main configuration took the extracted one. The
 mismatch table at tt was made on the extracted core and shifters; the ss and ff seeds are not run
-yet (`signoff/pending`, mismatch). Each table says which core it ran.
+yet (`signoff/pending`, mismatch). Each table says which core it ran. `doc/temp_error.rst` came
+from the signoff sim command of `make error-spread` run with `-j 3` and then `make error-table`,
+on the bench of commit eb31daa: 81 of the 90 runs met 2.5 C, with at most 1.43, 2.11 and 1.87 C
+at tt, ss and ff, and 9 runs stopped (`signoff/pending`, error-bench-runs).
 
 | Target | Runs | Writes |
 |---|---|---|
